@@ -1,0 +1,30 @@
+* kusmo_ptat beta multiplier
+.subckt kusmo_ptat VDD VSS VBP VBN
+
+* pmos mirror, long channel for supply rejection
+xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* weak-inversion pair, K = 8
+xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2a VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2b VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2c VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2d VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2e VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2f VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2g VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2h VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* R_P sets I_P = U_T ln8 / R_P
+xrp RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+
+* start-up kick, coupled from the supply ramp, off once VBN rises
+xcs VDD SX sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xms2 SX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 VBP SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates
+cw1 VBP VSS 5f
+cw2 VBN VSS 5f
+.ends kusmo_ptat
