@@ -1,0 +1,59 @@
+core: weak-inversion device, curvature and branch currents inside the whole reference
+.include ip/kusmo.spice
+
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+rl5 hi l5 1k
+rl4 0 l4 1k
+rl3 0 l3 1k
+rl2 0 l2 1k
+rl1 0 l1 1k
+rl0 0 l0 1k
+rs3 hi s3 1k
+rs2 0 s2 1k
+rs1 0 s1 1k
+rs0 0 s0 1k
+xdut vdd 0 vref l5 l4 l3 l2 l1 l0 s3 s2 s1 s0 kusmo
+cload vref 0 10p
+
+* current probes: unit copies on the bias lines, each into its own ammeter
+vmp vdd np 0
+xcp ip xdut.vbp np vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+rcp ip 0 10k
+vmd nd vdd 0
+xcd nd xdut.vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vmq vdd nq 0
+xcq iqc xdut.iq nq vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+rcq iqc 0 10k
+vma vdd na 0
+xca iac xdut.xcore.xada.da na vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+rca iac 0 10k
+vmw vdd nw 0
+xcw iwc xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+rcw iwc 0 10k
+
+.control
+set num_threads=1
+op
+let vgsw = v(xdut.xcore.ve) - v(xdut.xcore.xwip.vk)
+let wvds = v(xdut.xcore.xwip.dw) - v(xdut.xcore.xwip.vk)
+let i_a = 0.8*i(vmp)
+let i_d = i(vmd)
+let i_q = i(vmq)
+let i_ada = i(vma)
+let i_w = i(vmw)
+let v_c = v(xdut.vc)
+echo "vgsw_v = $&vgsw"
+echo "w_vds_v = $&wvds"
+echo "vc_v = $&v_c"
+echo "ia_ua = $&i_a"
+echo "id_ua = $&i_d"
+echo "iq_ua = $&i_q"
+echo "iada_ua = $&i_ada"
+echo "iw_ua = $&i_w"
+wrdata core_op.dat i_a i_d i_q i_ada i_w
+dc temp -40 125 5
+let v1 = v(xdut.xcore.v1)
+wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
+.endc
+.end

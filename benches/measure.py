@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(ValueError):
+    """The data cannot give the figure."""
+
+
+def read_columns(path, count, min_rows=2):
+    """Read an ngspice wrdata file as `count` float columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    columns = [[] for _ in range(count)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) < count:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, {count} expected")
+            try:
+                values = [float(field) for field in fields[:count]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if not all(math.isfinite(v) for v in values):
+                raise MeasureError(f"{path}:{number}: not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} rows")
+    return columns
+
+
+def final_value(times, values, window):
+    """Mean of the last `window` seconds, by the trapezoid rule."""
+    end = times[-1]
+    start = end - window
+    if window <= 0 or start < times[0]:
+        raise MeasureError("the window does not fit in the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        left, right = times[index - 1], times[index]
+        if right <= start:
+            continue
+        a, b = values[index - 1], values[index]
+        if left < start:
+            a += (b - a) * (start - left) / (right - left)
+            left = start
+        area += (a + b) / 2 * (right - left)
+    return area / window
+
+
+def settle_time(times, values, start, final, band):
+    """Time after `start` from which `values` stays within `band` of `final`.
+
+    Returns 0 when the trace is inside the band at `start` and never leaves
+    it, and the whole record after `start` when it is outside at the end.
+    """
+    if final == 0 or band <= 0:
+        raise MeasureError("settling needs a non-zero final value and a band")
+    if times[-1] <= start:
+        raise MeasureError("the record ends before the settling starts")
+    limit = abs(final) * band
+    last_out = None
+    for time, value in zip(times, values):
+        if abs(value - final) > limit:
+            last_out = time
+    if last_out is None or last_out < start:
+        return 0.0
+    return last_out - start
+
+
+def phase_margin(freqs, loop):
+    """Phase margin in degrees of a negative-feedback loop gain `loop`.
+
+    `loop` holds complex values of T = -(returned)/(injected), whose phase
+    is near 0 at low frequency. Returns (margin, crossover frequency).
+    """
+    if len(freqs) != len(loop) or len(freqs) < 2:
+        raise MeasureError("frequency and loop-gain points differ in count")
+    if abs(loop[0]) <= 1:
+        raise MeasureError("the loop gain starts below 0 dB")
+    if abs(cmath.phase(loop[0])) > math.pi / 4:
+        raise MeasureError("low-frequency loop phase is not near 0 deg, so the sign is wrong")
+    phase = 0.0
+    previous = loop[0]
+    for index in range(1, len(freqs)):
+        step = cmath.phase(loop[index] / previous)
+        phase += step
+        previous = loop[index]
+        if abs(loop[index]) <= 1 < abs(loop[index - 1]):
+            low, high = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
+            share = low / (low - high)
+            crossing = math.exp(math.log(freqs[index - 1]) + share * (math.log(freqs[index]) - math.log(freqs[index - 1])))
+            at_crossing = phase - step * (1 - share) + cmath.phase(loop[0])
+            return 180.0 + math.degrees(at_crossing), crossing
+    raise MeasureError("no unity-gain crossover in the sweep")
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios."""
+    return [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(voltage_ratio, current_ratio)]
+
+
+def rejection_db(freqs, response, at):
+    """Supply rejection, -20 log10 |response| at frequency `at`, log-interpolated."""
+    for index in range(1, len(freqs)):
+        if freqs[index - 1] <= at <= freqs[index]:
+            low, high = abs(response[index - 1]), abs(response[index])
+            if low <= 0 or high <= 0:
+                raise MeasureError("zero response")
+            share = math.log(at / freqs[index - 1]) / math.log(freqs[index] / freqs[index - 1])
+            gain = math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+            return -20 * math.log10(gain)
+    raise MeasureError(f"{at} Hz is outside the sweep")
+
+
+def best_line_box(temps, volts):
+    """Least (max - min) of volts - s * temps over every slope s, and that slope."""
+    if len(temps) != len(volts) or len(temps) < 3:
+        raise MeasureError("a curvature box needs at least three points")
+
+    def box(slope):
+        residual = [v - slope * t for t, v in zip(temps, volts)]
+        return max(residual) - min(residual)
+
+    # the box is convex in the slope, so a ternary search finds its least value
+    span = max(temps) - min(temps)
+    bound = 2 * (max(volts) - min(volts)) / span + 1e-12
+    low, high = -bound, bound
+    for _ in range(200):
+        third = (high - low) / 3
+        if box(low + third) <= box(high - third):
+            high -= third
+        else:
+            low += third
+    slope = (low + high) / 2
+    return box(slope), slope
+
+
+def main(argv):
+    """Print figures from a bench's data file."""
+    if len(argv) < 3:
+        raise SystemExit("usage: measure.py startup|loop FILE [PREFIX]")
+    kind, path = argv[1], argv[2]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, path)
+    if kind == "startup":
+        # wrdata repeats the time scale before each vector
+        times, vref, _, current = read_columns(path, 4)
+        final = final_value(times, vref, 5e-6)
+        settle = settle_time(times, vref, 10e-6, final, 0.01)
+        idd = final_value(times, current, 5e-6)
+        print(f"vref_v = {final:.6f}")
+        print(f"t_settle_us = {settle * 1e6:.3f}")
+        print(f"idd_ua = {abs(idd) * 1e6:.4f}")
+    elif kind == "loop":
+        prefix = argv[3] if len(argv) > 3 else ""
+        columns = read_columns(path, 3)
+        freqs = columns[0]
+        loop = [complex(re, im) for re, im in zip(columns[1], columns[2])]
+        margin, crossing = phase_margin(freqs, loop)
+        print(f"{prefix}pm_deg = {margin:.2f}")
+        print(f"{prefix}ugf_khz = {crossing / 1e3:.3f}")
+    elif kind == "core":
+        # op currents are written with the scale first, each as a pair of columns
+        currents = read_columns(os.path.join(folder, "core_op.dat"), 10, min_rows=1)
+        least = min(abs(currents[index][0]) for index in range(1, 10, 2))
+        print(f"min_branch_ua = {least * 1e6:.4f}")
+        sweep = read_columns(os.path.join(folder, "core_sweep.dat"), 6)
+        temps = sweep[0]
+        for name, column in (("v1", 1), ("vc", 3), ("vref", 5)):
+            box, _ = best_line_box(temps, sweep[column])
+            print(f"box_{name}_mv = {box * 1e3:.4f}")
+    elif kind == "openpins":
+        columns = read_columns(path, 8)
+        times = columns[0]
+        driven_v, driven_i = final_value(times, columns[1], 5e-6), final_value(times, columns[3], 5e-6)
+        open_v, open_i = final_value(times, columns[5], 5e-6), final_value(times, columns[7], 5e-6)
+        print(f"open_dv_pct = {abs(open_v / driven_v - 1) * 100:.4f}")
+        print(f"open_didd_ua = {abs(abs(open_i) - abs(driven_i)) * 1e6:.4f}")
+    elif kind == "psrr":
+        columns = read_columns(path, 3)
+        response = [complex(a, b) for a, b in zip(columns[1], columns[2])]
+        print(f"psrr_1k_db = {rejection_db(columns[0], response, 1e3):.2f}")
+    elif kind == "double":
+        # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat
+        margins = []
+        for code in argv[3:]:
+            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{code}.dat"), 3)
+            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{code}.dat"), 3)
+            if tv_columns[0] != ti_columns[0]:
+                raise MeasureError("the two injections were swept over different frequencies")
+            loop = double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],
+                                    [complex(a, b) for a, b in zip(ti_columns[1], ti_columns[2])])
+            margin, crossing = phase_margin(tv_columns[0], loop)
+            print(f"pm_deg_code{code} = {margin:.2f}")
+            print(f"ugf_khz_code{code} = {crossing / 1e3:.3f}")
+            margins.append(margin)
+        if not margins:
+            raise MeasureError("no slope code given")
+        print(f"pm_deg = {min(margins):.2f}")
+    else:
+        raise SystemExit(f"unknown figure kind {kind!r}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Trim testbench"""
+
+import argparse
+import os
+import queue
+import subprocess
+import sys
+import threading
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from trim import procedure  # noqa: E402
+
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = -40, 125, 5
+LEVEL_BITS = ["l5", "l4", "l3", "l2", "l1", "l0"]
+SLOPE_BITS = ["s3", "s2", "s1", "s0"]
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or answered something unreadable."""
+
+
+def deck_text(header, netlist):
+    """Whole-IP deck with every code bit as a parameter."""
+    lines = ["trim testbench",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {os.path.join(ROOT, 'ip', 'kusmo.spice')}",
+             ".param " + " ".join(f"b{bit}=0" for bit in LEVEL_BITS + SLOPE_BITS),
+             "vdd vdd 0 {vdd}"]
+
+    # drive each code pin through 1 kohm from its level
+    for bit in LEVEL_BITS + SLOPE_BITS:
+        lines.append(f"v{bit} d{bit} 0 {{vdd*b{bit}}}")
+        lines.append(f"r{bit} d{bit} {bit} 1k")
+    lines += ["xdut vdd 0 vref " + " ".join(LEVEL_BITS + SLOPE_BITS) + " kusmo",
+              "cload vref 0 10p",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Ngspice:
+    """One ngspice process in pipe mode, so a mismatch sample lasts the whole trim."""
+
+    def __init__(self, deck, folder):
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        bufsize=1)
+        self.lines = queue.Queue()
+        self.log = open(os.path.join(folder, "trim.log"), "w")
+        threading.Thread(target=self._pump, daemon=True).start()
+        self.marker = 0
+        self.command("set num_threads=1")
+
+    def _pump(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text, timeout=900):
+        """Send commands and return the output lines up to a marker."""
+        self.marker += 1
+        mark = f"TRIM_MARK_{self.marker}"
+        self.process.stdin.write(text + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=timeout)
+            except queue.Empty:
+                raise SimulationError(f"no answer to {text!r}") from None
+            if line is None:
+                raise SimulationError(f"ngspice ended during {text!r}")
+            if line.strip() == mark:
+                break
+            output.append(line)
+        for line in output:
+            lowered = line.lower()
+            if "error" in lowered or "no convergence" in lowered or "singular" in lowered:
+                raise SimulationError(f"{text!r}: {line.strip()}")
+        return output
+
+    def value(self, text, name):
+        """Run `text` and return the number echoed as `name = value`."""
+        for line in self.command(text):
+            if line.startswith(f"{name} = "):
+                try:
+                    return float(line.split("=", 1)[1])
+                except ValueError:
+                    raise SimulationError(f"unreadable {name}: {line.strip()}") from None
+        raise SimulationError(f"{name} missing after {text!r}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+class Part:
+    """The simulated reference, read like a part on a tester."""
+
+    def __init__(self, spice):
+        self.spice = spice
+        self.codes = None
+        self.readings = 0
+
+    def set_codes(self, level, slope):
+        if (level, slope) == self.codes:
+            return
+        bits = {f"b{name}": (level >> (5 - index)) & 1 for index, name in enumerate(LEVEL_BITS)}
+        bits.update({f"b{name}": (slope >> (3 - index)) & 1 for index, name in enumerate(SLOPE_BITS)})
+        self.spice.command("\n".join(f"alterparam {key}={value}" for key, value in bits.items()) + "\nreset")
+        self.codes = (level, slope)
+
+    def read(self, level, slope, temp):
+        self.set_codes(level, slope)
+        self.readings += 1
+        return self.spice.value(f"dc temp {temp} {temp} 1\nlet reading = v(vref)[0]\necho \"reading = $&reading\"",
+                                "reading")
+
+    def sweep(self, level, slope):
+        self.set_codes(level, slope)
+        lines = self.spice.command(f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}\n"
+                                   "let sweep_points = length(v(vref))\n"
+                                   "echo \"points = $&sweep_points\"\n"
+                                   "print v(vref)")
+        temps, volts = [], []
+        for line in lines:
+            fields = line.split()
+            if len(fields) == 3 and fields[0].isdigit():
+                temps.append(float(fields[1]))
+                volts.append(float(fields[2]))
+        expected = (SWEEP_STOP - SWEEP_START) // SWEEP_STEP + 1
+        if len(temps) != expected:
+            raise SimulationError(f"sweep gave {len(temps)} points, {expected} expected")
+        return temps, volts
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--characterise", action="store_true",
+                        help="sweep every slope code at level 32 and print the best-box chord S*")
+    args = parser.parse_args()
+
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not header or not netlist or not folder:
+        raise SystemExit("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text(header, netlist))
+
+    spice = Ngspice(deck, folder)
+    try:
+        part = Part(spice)
+        if args.characterise:
+            print("characterising every slope code at level 32", file=sys.stderr)
+            curves = []
+            for slope in range(procedure.SLOPE_MAX + 1):
+                temps, volts = part.sweep(procedure.LEVEL_NOMINAL, slope)
+                curves.append(volts)
+                print(f"slope {slope}: box {procedure.box_tc_ppm(temps, volts):.1f} ppm/C", file=sys.stderr)
+            chord, best, tc = procedure.best_box_chord(temps, curves, list(range(16)))
+            print(f"chord_target_v = {chord:.6e}")
+            print(f"best_slope = {best}")
+            print(f"best_tc_ppm = {tc:.3f}")
+            return
+
+        print("trimming", file=sys.stderr)
+        level, slope = procedure.run_trim(part.read)
+        room = part.read(level, slope, procedure.T_ROOM)
+        temps, volts = part.sweep(level, slope)
+        tc = procedure.box_tc_ppm(temps, volts)
+        print(f"tc_ppm = {tc:.3f}")
+        print(f"vout_err_pct = {abs(room / procedure.TARGET_V - 1) * 100:.4f}")
+        print(f"level_code = {level}")
+        print(f"slope_code = {slope}")
+        print(f"vref_27_v = {room:.6f}")
+        print(f"readings = {part.readings}")
+    finally:
+        spice.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, procedure.ReadingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Trim procedure of the KUSMO reference."""
