@@ -58,12 +58,12 @@ foreach code 0 8 15
   alter @iinj[acmag]=0
   ac dec 20 10 1e9
   let tv = -v(ny)/v(nx)
-  wrdata ada_tv_$code.dat tv
+  wrdata ada_tv_$code tv
   alter @vinj[acmag]=0
   alter @iinj[acmag]=1
   ac dec 20 10 1e9
   let ti = i(vy)/i(vx)
-  wrdata ada_ti_$code.dat ti
+  wrdata ada_ti_$code ti
   echo "wrote code $code"
 end
 .endc

@@ -182,8 +182,8 @@ def main(argv):
         times = columns[0]
         driven_v, driven_i = final_value(times, columns[1], 5e-6), final_value(times, columns[3], 5e-6)
         open_v, open_i = final_value(times, columns[5], 5e-6), final_value(times, columns[7], 5e-6)
-        print(f"open_dv_pct = {abs(open_v / driven_v - 1) * 100:.4f}")
-        print(f"open_didd_ua = {abs(abs(open_i) - abs(driven_i)) * 1e6:.4f}")
+        print(f"open_dv_pct = {abs(open_v / driven_v - 1) * 100:.6g}")
+        print(f"open_didd_ua = {abs(abs(open_i) - abs(driven_i)) * 1e6:.6g}")
     elif kind == "psrr":
         columns = read_columns(path, 3)
         response = [complex(a, b) for a, b in zip(columns[1], columns[2])]
@@ -192,8 +192,8 @@ def main(argv):
         # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat
         margins = []
         for code in argv[3:]:
-            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{code}.dat"), 3)
-            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{code}.dat"), 3)
+            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{code}"), 3)
+            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{code}"), 3)
             if tv_columns[0] != ti_columns[0]:
                 raise MeasureError("the two injections were swept over different frequencies")
             loop = double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],

@@ -122,7 +122,7 @@ class Part:
     def read(self, level, slope, temp):
         self.set_codes(level, slope)
         self.readings += 1
-        return self.spice.value(f"dc temp {temp} {temp} 1\nlet reading = v(vref)[0]\necho \"reading = $&reading\"",
+        return self.spice.value(f"dc temp {temp} {temp} 1\nlet reading = v(vref)\necho \"reading = $&reading\"",
                                 "reading")
 
     def sweep(self, level, slope):

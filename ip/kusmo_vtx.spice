@@ -1,5 +1,5 @@
 * kusmo_vtx threshold extractor
-.subckt kusmo_vtx VDD VSS VBP VBN VE
+.subckt kusmo_vtx VDD VSS VBP VBN VE TOP
 
 * I_b source, 1.8 uA, I_a : I_b = 4 : 9
 xmpb TOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58

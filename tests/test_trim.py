@@ -150,6 +150,13 @@ def test_whole_procedure_on_a_synthetic_part():
     assert trim.box_tc_ppm(TEMPS, [read(level, slope, t) for t in TEMPS]) < 30
 
 
+def test_value_at_interpolates():
+    print("interpolation between sweep points")
+    assert trim.value_at([25.0, 30.0], [0.5, 0.51], 27.0) == pytest.approx(0.504)
+    with pytest.raises(trim.ReadingError):
+        trim.value_at([25.0, 30.0], [0.5, 0.51], 40.0)
+
+
 def test_box_tc_known_answer():
     print("box method")
     volts = [0.5, 0.5005, 0.5]

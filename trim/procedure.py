@@ -11,12 +11,9 @@ SLOPE_MAX = 15
 T_ROOM = 27.0
 T_HOT = 125.0
 
-# Chord target S*, V(125 C) - V(27 C) of the typical corner's best-box curve.
-# Characterised once by the trim bench at the typical corner (see the datasheet).
-CHORD_TARGET_V = 0.0
-
-# Chord change for one slope step at 0.5 V, from the same characterisation.
-CHORD_PER_STEP_V = 0.0
+# Chord target S*, V(125 C) - V(27 C) of the typical corner's best-box curve,
+# scaled to 0.5 V. Taken from `make characterise` at the typical corner.
+CHORD_TARGET_V = 1.9357e-3
 
 
 class ReadingError(ValueError):
@@ -72,8 +69,7 @@ def last_level_step(v_room, code, target=TARGET_V):
     return best
 
 
-def solve_slope(v_room, v_hot, code_read=SLOPE_NOMINAL, chord_target=None,
-                chord_per_step=None):
+def solve_slope(v_room, v_hot, chord_per_step, code_read=SLOPE_NOMINAL, chord_target=None):
     """Slope code that brings the 27 C to 125 C chord to the target chord S*.
 
     Both chords are scaled to the reading's level, so a level far from
@@ -83,8 +79,6 @@ def solve_slope(v_room, v_hot, code_read=SLOPE_NOMINAL, chord_target=None,
     v_hot = check_reading("V(125 C)", v_hot)
     if chord_target is None:
         chord_target = CHORD_TARGET_V
-    if chord_per_step is None:
-        chord_per_step = CHORD_PER_STEP_V
     if not math.isfinite(chord_per_step) or chord_per_step == 0:
         raise ReadingError(f"chord per slope step is unusable: {chord_per_step!r}")
     scale = TARGET_V / v_room
@@ -115,6 +109,16 @@ def box_tc_ppm(temps, volts):
     return (max(values) - min(values)) / (mean * span) * 1e6
 
 
+def value_at(temps, volts, temp):
+    """Linear interpolation of a swept curve at `temp`."""
+    for index in range(1, len(temps)):
+        low, high = temps[index - 1], temps[index]
+        if low <= temp <= high and high > low:
+            share = (temp - low) / (high - low)
+            return volts[index - 1] + share * (volts[index] - volts[index - 1])
+    raise ReadingError(f"{temp} C is outside the sweep")
+
+
 def best_box_chord(temps, volts, slopes):
     """Chord V(125 C) - V(27 C) of the best-box curve among the swept slopes.
 
@@ -125,8 +129,8 @@ def best_box_chord(temps, volts, slopes):
     for slope, curve in zip(slopes, volts):
         tc = box_tc_ppm(temps, curve)
         if best is None or tc < best[2]:
-            room = curve[temps.index(T_ROOM)]
-            hot = curve[temps.index(T_HOT)]
+            room = value_at(temps, curve, T_ROOM)
+            hot = value_at(temps, curve, T_HOT)
             best = ((hot - room) * TARGET_V / room, slope, tc)
     if best is None:
         raise ReadingError("no curve to choose from")
@@ -147,7 +151,7 @@ def run_trim(read, chord_target=None, step_code=0):
     hot_b = read(LEVEL_NOMINAL, step_code, T_HOT)
     step = measured_step(hot, hot_b, room, room_b, SLOPE_NOMINAL, step_code)
 
-    slope = solve_slope(room, hot, SLOPE_NOMINAL, chord_target, step)
+    slope = solve_slope(room, hot, step, SLOPE_NOMINAL, chord_target)
 
     # solve the level at the chosen slope, then one last step
     room_s = read(LEVEL_NOMINAL, slope, T_ROOM)
