@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A flat V_1 from the weak-inversion device alone needs W/L near 10^5, and V_GS,w then reaches about 0.02 V at 125 °C, so a diode-connected w leaves the subthreshold region.
+     - Blocks the design
+     - Device w runs about four e-folds below its specific current (W/L = 200). It is a source follower with its own cascode, so its drain stays far above its source. The ADA's width ratio and the doubled R_K' supply the rest of the PTAT term.
+     - Own row ``w_drain_margin`` (core bench, at least 0.15 V at ff_hot), and the ``tc`` row at every corner.
+   * - DR2
+     - With a constant density ratio the ADA only adds a linear term, and with the same sign of T·ln T it doubles the curvature of V_1.
+     - Misses tc
+     - I_Q enters the V_1 side of the pair and the tail mixes I_P and I_D units, so the ADA's offset is concave where V_1 is convex. The ratio I_Q/I_T sets the size.
+     - Own row ``vc_curvature`` (core bench, typical), and the ``tc`` and ``tc_stretch`` rows.
+   * - DR3
+     - I_D = V_E/R_D from a source follower puts no voltage across R_D, and loading the extractor moves V_E by 95 mV at 125 °C.
+     - Blocks the design
+     - I_D = V_GS,d/R_D from a two-transistor regulated follower biased at I_P, separate from the extractor, with an L = 0.25 µm output diode.
+     - Own row ``follower_pm`` (sq bench, every corner), and the ``startup`` row.
+   * - DR4
+     - Trimming the 27 °C to 125 °C chord to zero tilts a 1.0 mV parabola to a 1.98 mV box.
+     - Misses tc_stretch
+     - The procedure trims the chord to the stored target S*, the typical corner's best-box chord.
+     - Unit test ``test_chord_target_beats_zero_chord_on_a_parabola``, and the ``tc_stretch`` row.
+   * - DR5
+     - With R_P of 70 kΩ, I_P is 0.77 µA and the squarer's output falls to 0.46 µA at ss_cold.
+     - Breaks the 0.5 µA rule
+     - R_P is sized for 1.0 µA, and every branch of the core is at least 0.5 µA at ss_cold.
+     - Own row ``least_branch`` (core bench, ss_cold), and the ``idd`` row.
+   * - DR6
+     - The extractor stack in nfet_01v8 needs 1.64 V at ss and −40 °C.
+     - Blocks the design
+     - The extractor and device w are nfet_01v8_lvt.
+     - The ``function`` and ``startup`` rows at ss_cold.
+   * - DR7
+     - A stability bench that breaks the loop at the ADA input removes the pole of the slope tree's resistance into the ADA's input capacitance.
+     - ada_pm passes falsely
+     - The ``ada_pm`` bench uses voltage and current injection at FB with the string and tree in place, at slope codes 0, 8 and 15. The slope tree's NMOS halves keep the worst path near 12 kΩ at ss_cold.
+     - The ``ada_pm`` row at every corner.
+   * - DR8
+     - An open code pin floats near mid-rail, draws crowbar current and mixes taps.
+     - Bad input
+     - Every code pin has a long-channel pull toward its nominal code (0.1 µA to 0.3 µA when driven against it).
+     - Own rows ``open_pins_level`` and ``open_pins_current`` (openpins bench, every corner).
+   * - DR9
+     - Counting 0.2 % steps from a +4.9 % error gives −0.345 %.
+     - Misses vout_trim
+     - The level code is solved from the tap ratio, then one last reading may move it by one.
+     - Unit tests at +4.9 % and −5 %, and the ``vout_trim`` row.
+   * - R1
+     - Dividing I_P² by the CTAT current I_D makes I_Q rise by 2.2 from 27 °C to 125 °C where I_P² rises by 1.76, so the bias is not PTAT-squared and depends on the threshold of device d.
+     - Misses tc at corners
+     - The squarer divides by I_F = 0.8·I_P + 3 I_D units, which is flat within 1 % over temperature.
+     - Own row ``iq_law`` (sq bench, typical, at most 5 %).

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept.
+
+## First-order balance out of trim range
+
+With V_1 = 2·V_E − V_GS,w the core output V_C drifted by −0.39 mV/°C (about −620 ppm/°C) at slope code 8, far beyond the slope code's reach. The extractor output V_E falls by 0.62 mV/°C, which is less than a threshold voltage's drift, so the PTAT part V_E − V_GS,w was too small. R_K' was made two R_K units (V_1 = 3·V_E − 2·V_GS,w) and the ADA's width ratio was raised from 30 to 115, which brings the untrimmed drift at code 8 inside the slope range.
+
+## The ADA added curvature with a PTAT bias
+
+In an early run the ADA's I_Q side was fed from an I_P copy, so its density ratio was constant and its offset added a convex term to a convex V_1. With the real PTAT-squared current the ratio falls with temperature and the term turns concave. The curvature is set by the ratio x = I_Q/I_T (about 0.6 at 27 °C), and the tail is built from two I_P and two I_D units so that x rises faster than I_P and costs less first-order slope.
+
+## ADA phase margin of 44°
+
+The Miller capacitor alone left a right-half-plane zero near the 1.5 MHz crossover. A res_high_po of about 40 kΩ in series with the capacitor moves the zero into the left half plane, and the margin at typical rose to 86°.
+
+## Supply rejection of 31 dB
+
+Device w is a source follower whose drain sat on a PMOS diode, so its drain followed VDD and drain-induced barrier lowering moved I_w. A cascode from the extractor's top node now holds the drain of w, and the rejection at typical rose by 3.4 dB. Note that V_1 = 3·V_E − 2·V_GS,w multiplies any ripple on V_E by three.
+
+## Slope step too small, level moved by the slope code
+
+The first slope string gave 7.8 ppm/°C a step, so ±7 steps could not cover the untrimmed spread. The I_D copies on VBD also carry about 1.24 times I_P at 27 °C, so ΔI was −0.3 µA there and the slope code shifted the level. The string unit was doubled to about 4.2 kΩ and the I_D copy in the slope block is 7.6/10 of a unit.
+
+## Short-channel I_D mirror
+
+The regulated follower's L = 0.25 µm output diode sits at about 0.83 V while its copies sit near 1.3 V, so the copies carry 1.2 times the follower's current and the ratio grows with temperature. Cascodes on the copies over-corrected. The copies were left plain and R_D and the I_F weights were set by simulating the copies themselves.
+
+## Width-dependent model bins
+
+I_D copies for I_F of different widths (4.5 µm, 5 µm and 6 µm at L = 0.25 µm) drifted differently over temperature because the pfet model bins change with width. The diode and every copy are now repeated w = 2 µm units, and the I_F drift fell from 4 % to 0.7 %.
+
+## Weak regulating device in the squarer
+
+An nfet_01v8 of W/L = 1/4 holding the squarer's common source node pushed its gate to 1.57 V and starved the I_F copies (5.5 % drift). An nfet_01v8_lvt of W/L = 10/1 in triode holds that gate near 0.5 V.
+
+## Model range of long pull devices
+
+An nfet_01v8 at exactly L = 20 µm, the edge of the binned range, gave a NaN operating point at ss_cold with two or more in series. The pin pulls use L = 18 µm.
+
+## Leaky code inverters
+
+Minimum-length code inverters leaked about 1.45 µA in total at ff_hot. Their channels are now 1 µm long because the code lines are static.
+
+## Simulator conductance across the trees
+
+ngspice's default gmin of 1e-12 S across every tree junction pulled about 0.2 nA out of the 1 MΩ level string, which read as a 60 ppm error in every tap ratio. Every simulation sets gmin = 1e-15 through the sign-off configuration.
