@@ -18,6 +18,9 @@ xlevel vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
 xbuf vdd 0 vbp vl vref vref kusmo_buf
 cload vref 0 10p
 
+* steer the operating point away from the beta multiplier's zero state
+.nodeset v(vbn)=0.45
+
 * codes through 1 kohm, level 32
 vhi hi 0 {vdd}
 rl5 hi l5 1k

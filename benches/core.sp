@@ -16,6 +16,9 @@ rs0 0 s0 1k
 xdut vdd 0 vref l5 l4 l3 l2 l1 l0 s3 s2 s1 s0 kusmo
 cload vref 0 10p
 
+* steer the operating point away from the beta multiplier's zero state
+.nodeset v(xdut.vbn)=0.45
+
 * current probes: unit copies on the bias lines, each into its own ammeter
 vmp vdd np 0
 xcp ip xdut.vbp np vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

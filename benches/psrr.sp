@@ -16,6 +16,9 @@ rs0 0 s0 1k
 xdut vdd 0 vref l5 l4 l3 l2 l1 l0 s3 s2 s1 s0 kusmo
 cload vref 0 10p
 
+* steer the operating point away from the beta multiplier's zero state
+.nodeset v(xdut.vbn)=0.45
+
 .control
 set num_threads=1
 op

@@ -2,6 +2,7 @@
 """Trim testbench"""
 
 import argparse
+import math
 import os
 import queue
 import subprocess
@@ -37,6 +38,8 @@ def deck_text(header, netlist):
         lines.append(f"r{bit} d{bit} {bit} 1k")
     lines += ["xdut vdd 0 vref " + " ".join(LEVEL_BITS + SLOPE_BITS) + " kusmo",
               "cload vref 0 10p",
+              # steer the first operating point away from the beta multiplier's zero state
+              ".nodeset v(xdut.vbn)=0.45",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,27 +123,39 @@ class Part:
         self.codes = (level, slope)
 
     def read(self, level, slope, temp):
+        # Sweep from 27 C so that every point starts from the last one; a lone
+        # operating point at 125 C can land in the zero-current state.
         self.set_codes(level, slope)
         self.readings += 1
-        return self.spice.value(f"dc temp {temp} {temp} 1\nlet reading = v(vref)\necho \"reading = $&reading\"",
-                                "reading")
+        span = temp - procedure.T_ROOM
+        if span == 0:
+            text = f"dc temp {temp} {temp} 1\nlet reading = v(vref)\n"
+        else:
+            steps = math.ceil(abs(span) / 7.0)
+            text = (f"dc temp {procedure.T_ROOM} {temp} {span / steps}\n"
+                    f"let reading = v(vref)[{steps}]\n")
+        text += "echo \"reading = $&reading\""
+        return self.spice.value(text, "reading")
 
-    def sweep(self, level, slope):
-        self.set_codes(level, slope)
-        lines = self.spice.command(f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}\n"
-                                   "let sweep_points = length(v(vref))\n"
-                                   "echo \"points = $&sweep_points\"\n"
-                                   "print v(vref)")
+    def half_sweep(self, start, stop, step):
+        lines = self.spice.command(f"dc temp {start} {stop} {step}\nprint v(vref)")
         temps, volts = [], []
         for line in lines:
             fields = line.split()
             if len(fields) == 3 and fields[0].isdigit():
                 temps.append(float(fields[1]))
                 volts.append(float(fields[2]))
-        expected = (SWEEP_STOP - SWEEP_START) // SWEEP_STEP + 1
+        expected = int(round((stop - start) / step)) + 1
         if len(temps) != expected:
             raise SimulationError(f"sweep gave {len(temps)} points, {expected} expected")
         return temps, volts
+
+    def sweep(self, level, slope):
+        # sweep outward from 27 C in both directions, for the same reason as in read
+        self.set_codes(level, slope)
+        cold_temps, cold_volts = self.half_sweep(25, SWEEP_START, -SWEEP_STEP)
+        hot_temps, hot_volts = self.half_sweep(30, SWEEP_STOP, SWEEP_STEP)
+        return cold_temps[::-1] + hot_temps, cold_volts[::-1] + hot_volts
 
 
 def main():

@@ -1,7 +1,7 @@
 * kusmo_ptat beta multiplier
 .subckt kusmo_ptat VDD VSS VBP VBN
 
-* pmos mirror, long channel for supply rejection
+* pmos mirror
 xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -87,7 +87,7 @@ xmwdt DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xmc DW VT DC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_K sets I_w = (V_E - V_GS,w) / R_K
-xrk VK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=177
+xrk VK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * I_w mirror
 xmpw DW DW VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -99,8 +99,8 @@ xmnw NW NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 xmne VE NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_K' of two R_K units, V_1 = V_E + 2 I_w R_K = 3 V_E - 2 V_GS,w
-xrk2a V1 VM VSS sky130_fd_pr__res_high_po w=0.35 l=177
-xrk2b VM VE VSS sky130_fd_pr__res_high_po w=0.35 l=177
+xrk2a V1 VM VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrk2b VM VE VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * wire load estimates
 cw1 DW VSS 5f

@@ -1,0 +1,36 @@
+# KUSMO reference: simulation, tests and sign-off
+
+CONFIG := signoff/kusmo.toml
+PYTHON ?= python3
+
+.PHONY: sim test unit signoff characterise level clean
+
+# typical corner: power-up and trim of the whole reference
+sim:
+	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# unit tests, then the whole sign-off, then what is still open
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@mkdir -p build
+	@status=0; signoff run $(CONFIG) > build/signoff.log 2>&1 || status=$$?; \
+	cat build/signoff.log; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	exit $$status
+
+# chord target S* for the trim procedure, from every slope code at typical
+characterise:
+	signoff sim trim/characterise.toml characterise --corner tt --samples 0
+
+# level string, typed out by its generator
+level:
+	$(PYTHON) ip/gen_level.py
+
+clean:
+	rm -rf build
