@@ -131,7 +131,7 @@ class Part:
         if span == 0:
             text = f"dc temp {temp} {temp} 1\nlet reading = v(vref)\n"
         else:
-            steps = math.ceil(abs(span) / 7.0)
+            steps = math.ceil(abs(span) / 35.0)
             text = (f"dc temp {procedure.T_ROOM} {temp} {span / steps}\n"
                     f"let reading = v(vref)[{steps}]\n")
         text += "echo \"reading = $&reading\""

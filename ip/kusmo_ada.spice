@@ -1,8 +1,8 @@
 * kusmo_ada asymmetric amplifier
 .subckt kusmo_ada VDD VSS VBN VBD IQ V1 FB VC
 
-* input pair, W/L ratio 690, V1 side weakly inverted
-xma DA FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* input pair, W/L ratio 167, V1 side weakly inverted
+xma DA FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbaa OUTA V1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbab OUTA V1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbac OUTA V1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,7 +67,7 @@ xmlb OUTA DA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 
 * I_Q into the V1 side, so the density ratio falls with temperature
 xmqd IQ IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqc OUTA IQ VDD VDD sky130_fd_pr__pfet_01v8 w=23.75 l=2 ad=6.8875 as=6.8875 pd=48.08 ps=48.08
+xmqc OUTA IQ VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * output stage, 2 uA sink plus the level string
 xmo1 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
