@@ -58,5 +58,6 @@ wrdata core_op.dat i_a i_d i_q i_ada i_w
 dc temp -40 125 5
 let v1 = v(xdut.xcore.v1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
+wrdata core_branch.dat 0.8*i(vmp) i(vmd) i(vmq) i(vma) i(vmw)
 .endc
 .end

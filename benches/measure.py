@@ -143,6 +143,14 @@ def best_line_box(temps, volts):
     return box(slope), slope
 
 
+def least_current(columns):
+    """Least magnitude of the value columns of a wrdata table of (scale, value) pairs."""
+    values = [abs(value) for column in columns[1::2] for value in column]
+    if len(columns) < 2 or len(columns) % 2 or not values:
+        raise MeasureError("a current table needs (scale, value) column pairs")
+    return min(values)
+
+
 def main(argv):
     """Print figures from a bench's data file."""
     if len(argv) < 3:
@@ -170,8 +178,9 @@ def main(argv):
     elif kind == "core":
         # op currents are written with the scale first, each as a pair of columns
         currents = read_columns(os.path.join(folder, "core_op.dat"), 10, min_rows=1)
-        least = min(abs(currents[index][0]) for index in range(1, 10, 2))
-        print(f"min_branch_ua = {least * 1e6:.4f}")
+        print(f"min_branch_ua = {least_current(currents) * 1e6:.4f}")
+        currents = read_columns(os.path.join(folder, "core_branch.dat"), 10)
+        print(f"min_branch_range_ua = {least_current(currents) * 1e6:.4f}")
         sweep = read_columns(os.path.join(folder, "core_sweep.dat"), 6)
         temps = sweep[0]
         for name, column in (("v1", 1), ("vc", 3), ("vref", 5)):

@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR2
      - With a constant density ratio the ADA only adds a linear term, and with the same sign of T·ln T it doubles the curvature of V_1.
      - Misses tc
-     - I_Q enters the V_1 side of the pair and the tail mixes I_P and I_D units, so the ADA's offset is concave where V_1 is convex. The ratio I_Q/I_T sets the size.
-     - Own row ``vc_curvature`` (core bench, typical), and the ``tc`` and ``tc_stretch`` rows.
+     - I_Q enters the V_1 side of the pair over a tail of I_P units, so the ADA's offset is concave where V_1 is convex. The ratio of the I_Q copy to the tail sets the size.
+     - Own row ``curvature`` (core bench, typical, still missed and listed as open), and the ``tc`` and ``tc_stretch`` rows.
    * - DR3
      - I_D = V_E/R_D from a source follower puts no voltage across R_D, and loading the extractor moves V_E by 95 mV at 125 °C.
      - Blocks the design
@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR5
      - With R_P of 70 kΩ, I_P is 0.77 µA and the squarer's output falls to 0.46 µA at ss_cold.
      - Breaks the 0.5 µA rule
-     - R_P is sized for 1.0 µA, and every branch of the core is at least 0.5 µA at ss_cold.
-     - Own row ``least_branch`` (core bench, ss_cold), and the ``idd`` row.
+     - R_P is sized for about 0.93 µA at typical, and every probed branch of the core is at least 0.5 µA at ss_cold.
+     - Own rows ``least_branch`` (core bench, ss_cold) and ``least_branch_range`` (every corner over −40 °C to 125 °C, still missed by the ADA's input branch when hot), and the ``idd`` row.
    * - DR6
      - The extractor stack in nfet_01v8 needs 1.64 V at ss and −40 °C.
      - Blocks the design

@@ -170,3 +170,20 @@ def test_best_line_box_parabola_and_line():
     assert measure.best_line_box(temps, straight)[0] == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.best_line_box(temps[:2], volts[:2])
+
+
+def test_least_current_known_answer_in_both_orders():
+    print("least branch current over a table of pairs")
+    scale = [-40.0, 27.0, 125.0]
+    first, second = [1.2e-6, 1.0e-6, 0.9e-6], [-0.7e-6, -0.8e-6, -2.0e-6]
+    assert measure.least_current([scale, first, scale, second]) == pytest.approx(0.7e-6)
+    assert measure.least_current([scale, second, scale, first]) == pytest.approx(0.7e-6)
+    assert measure.least_current([scale, first]) == pytest.approx(0.9e-6)
+
+
+def test_least_current_rejects_a_bad_table():
+    print("a table without value columns fails")
+    with pytest.raises(measure.MeasureError):
+        measure.least_current([[1.0, 2.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.least_current([[], []])

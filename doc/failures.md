@@ -8,7 +8,7 @@ With V_1 = 2·V_E − V_GS,w the core output V_C drifted by −0.39 mV/°C (abou
 
 ## The ADA added curvature with a PTAT bias
 
-In an early run the ADA's I_Q side was fed from an I_P copy, so its density ratio was constant and its offset added a convex term to a convex V_1. With the real PTAT-squared current the ratio falls with temperature and the term turns concave. The curvature is set by the ratio x = I_Q/I_T (about 0.6 at 27 °C), and the tail is built from two I_P and two I_D units so that x rises faster than I_P and costs less first-order slope.
+In an early run the ADA's I_Q side was fed from an I_P copy, so its density ratio was constant and its offset added a convex term to a convex V_1. With the real PTAT-squared current the ratio falls with temperature and the term turns concave. The curvature is set by the ratio x = I_Qc/I_T of the injected I_Q copy to the tail, and it grows sharply as x nears 1.
 
 ## ADA phase margin of 44°
 
@@ -45,3 +45,11 @@ Minimum-length code inverters leaked about 1.45 µA in total at ff_hot. Their ch
 ## Simulator conductance across the trees
 
 ngspice's default gmin of 1e-12 S across every tree junction pulled about 0.2 nA out of the 1 MΩ level string, which read as a 60 ppm error in every tap ratio. Every simulation sets gmin = 1e-15 through the sign-off configuration.
+
+## ADA input branch starved at 125 °C
+
+With the I_Q copy at 23.75/10 of a unit and the input device at W/L = 3.6/5, the ADA left 2.1 mV of curvature on V_C at typical, but its input branch carries I_A = (I_T − I_Qc)/2, which fell to 0.26 µA at 125 °C. In the 30-sample mismatch run of the trim bench one sample lost that branch at 125 °C and its output fell to 33 mV, so its codes were wrong. The copy is now 22/10 of a unit (x = 0.89 at 125 °C, I_A = 0.43 µA) and the input device 3.6/1.2, and the level string's top was cut from 229 to 200 units for the lower V_C. The price is curvature. The V_C box at typical rose to 5.6 mV and the best TC at typical to 48 ppm/°C. The ADA's correction only matches the parabola of V_1 where x stays far from 1, and there it is too small.
+
+## Zero state at the DC operating point
+
+The beta multiplier's start-up kick is a MIM capacitor, which does nothing at DC, so an operating point can land in the zero-current state. Every bench that starts from an operating point sets `.nodeset v(xdut.vbn)=0.45`. The start-up itself is shown only by the transient of the `startup` bench.
