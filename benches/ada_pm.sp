@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * the whole IP, with the loop opened at FB
 xptat vdd 0 vbp vbn kusmo_ptat
 xsq vdd 0 vbp iq vbd kusmo_sq
-xcore vdd 0 vbp vbn vbd iq fb vc kusmo_core
+xcore vdd 0 vbp vbn iq fb vc kusmo_core
 xslope vdd 0 vbp vbd vc fbt s0 s1 s2 s3 kusmo_slope
 xlevel vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
 xbuf vdd 0 vbp vl vref vref kusmo_buf
@@ -46,6 +46,7 @@ iinj 0 ny dc 0 ac 0
 
 .control
 set num_threads=1
+* set one parameter a call, because alterparam takes only the first of several
 foreach code 0 8 15
   if $code = 0
     alterparam bs3=0
@@ -54,7 +55,10 @@ foreach code 0 8 15
     alterparam bs3=1
   end
   if $code = 15
-    alterparam bs3=1 bs2=1 bs1=1 bs0=1
+    alterparam bs3=1
+    alterparam bs2=1
+    alterparam bs1=1
+    alterparam bs0=1
   end
   reset
   alter @vinj[acmag]=1

@@ -1,5 +1,5 @@
 * kusmo_ada asymmetric amplifier
-.subckt kusmo_ada VDD VSS VBN VBD IQ V1 FB VC
+.subckt kusmo_ada VDD VSS VBN IQ V1 FB VC
 
 * input pair, W/L ratio 167, V1 side weakly inverted
 xma DA FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78

@@ -53,3 +53,7 @@ With the I_Q copy at 23.75/10 of a unit and the input device at W/L = 3.6/5, the
 ## Zero state at the DC operating point
 
 The beta multiplier's start-up kick is a MIM capacitor, which does nothing at DC, so an operating point can land in the zero-current state. Every bench that starts from an operating point sets `.nodeset v(xdut.vbn)=0.45`. The start-up itself is shown only by the transient of the `startup` bench.
+
+## Code 15 of the ADA loop bench was code 8
+
+The `ada_pm` bench set code 15 with one `alterparam` call that named four parameters. ngspice applied only the first, so the loop at code 15 was the loop at code 8 and gave the same margin. Each parameter now has its own call, and code 15 shows 73.4° against 76.2° at code 8 at typical.
