@@ -3,7 +3,7 @@
 CONFIG := signoff/kusmo.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff characterise level clean
+.PHONY: sim test unit signoff characterise level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -31,6 +31,10 @@ characterise:
 # level string, typed out by its generator
 level:
 	$(PYTHON) ip/gen_level.py
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -31,8 +31,23 @@ rcq iqc 0 10k
 vma vdd na 0
 xca iac xdut.xcore.xada.da na vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 rca iac 0 10k
+* I_a probes, copies of both sink stacks held at 0.4 V
+vea ea 0 0.4
+vmn ea nn 0
+xcna nn xdut.vbn ncm 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcnb nn xdut.vbn ncm 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcnc ncm xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcnd ncm xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vmqa ea nqa 0
+xcqaa nqa xdut.xcore.xvtx.qn nqm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcqab nqa xdut.xcore.xvtx.qn nqm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcqac nqm xdut.xcore.xvtx.qn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcqad nqm xdut.xcore.xvtx.qn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmw vdd nw 0
-xcw iwc xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcwa iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcwb iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcwc nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcwd nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 rcw iwc 0 10k
 
 .control
@@ -40,7 +55,7 @@ set num_threads=1
 op
 let vgsw = v(xdut.xcore.ve) - v(xdut.xcore.xwip.vk)
 let wvds = v(xdut.xcore.xwip.dw) - v(xdut.xcore.xwip.vk)
-let i_a = 0.8*i(vmp)
+let i_a = i(vmn) + i(vmqa)
 let i_d = i(vmd)
 let i_q = i(vmq)
 let i_ada = i(vma)
@@ -58,6 +73,6 @@ wrdata core_op.dat i_a i_d i_q i_ada i_w
 dc temp -40 125 5
 let v1 = v(xdut.xcore.v1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
-wrdata core_branch.dat 0.8*i(vmp) i(vmd) i(vmq) i(vma) i(vmw)
+wrdata core_branch.dat i(vmn)+i(vmqa) i(vmd) i(vmq) i(vma) i(vmw)
 .endc
 .end

@@ -15,13 +15,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR1
      - A flat V_1 from the weak-inversion device alone needs W/L near 10^5, and V_GS,w then reaches about 0.02 V at 125 °C, so a diode-connected w leaves the subthreshold region.
      - Blocks the design
-     - Device w runs about four e-folds below its specific current (W/L = 200). It is a source follower with its own cascode, so its drain stays far above its source. The ADA's width ratio and the doubled R_K' supply the rest of the PTAT term.
+     - Device w runs about five e-folds below its specific current (W/L = 800). It is a source follower with its own cascode, so its drain stays far above its source. The ADA's width ratio and the doubled R_K' supply the rest of the PTAT term.
      - Own row ``w_drain_margin`` (core bench, at least 0.15 V at ff_hot), and the ``tc`` row at every corner.
    * - DR2
      - With a constant density ratio the ADA only adds a linear term, and with the same sign of T·ln T it doubles the curvature of V_1.
      - Misses tc
-     - I_Q enters the V_1 side of the pair over a tail of I_P units, so the ADA's offset is concave where V_1 is convex. The ratio of the I_Q copy to the tail sets the size.
-     - Own row ``curvature`` (core bench, typical, still missed and listed as open), and the ``tc`` and ``tc_stretch`` rows.
+     - I_Q enters the V_1 side of the pair over a tail of I_P units, so the ADA's offset is concave where V_1 is convex. The ratio of the I_Q copy to the tail sets the size. The extractor's I_a carries a share of I_Q, which takes most of the bow out of V_1 first, so the ADA runs far from the end of its range.
+     - Own row ``curvature`` (core bench, typical), and the ``tc`` and ``tc_stretch`` rows.
    * - DR3
      - I_D = V_E/R_D from a source follower puts no voltage across R_D, and loading the extractor moves V_E by 95 mV at 125 °C.
      - Blocks the design
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With R_P of 70 kΩ, I_P is 0.77 µA and the squarer's output falls to 0.46 µA at ss_cold.
      - Breaks the 0.5 µA rule
      - R_P is sized for about 0.93 µA at typical, and every probed branch of the core is at least 0.5 µA at ss_cold.
-     - Own rows ``least_branch`` (core bench, ss_cold) and ``least_branch_range`` (every corner over −40 °C to 125 °C, still missed by the ADA's input branch when hot), and the ``idd`` row.
+     - Own rows ``least_branch`` (core bench, ss_cold) and ``least_branch_range`` (every corner over −40 °C to 125 °C), and the ``idd`` row.
    * - DR6
      - The extractor stack in nfet_01v8 needs 1.64 V at ss and −40 °C.
      - Blocks the design

@@ -48,7 +48,15 @@ ngspice's default gmin of 1e-12 S across every tree junction pulled about 0.2 nA
 
 ## ADA input branch starved at 125 °C
 
-With the I_Q copy at 23.75/10 of a unit and the input device at W/L = 3.6/5, the ADA left 2.1 mV of curvature on V_C at typical, but its input branch carries I_A = (I_T − I_Qc)/2, which fell to 0.26 µA at 125 °C. In the 30-sample mismatch run of the trim bench one sample lost that branch at 125 °C and its output fell to 33 mV, so its codes were wrong. The copy is now 22/10 of a unit (x = 0.89 at 125 °C, I_A = 0.43 µA) and the input device 3.6/1.2, and the level string's top was cut from 229 to 200 units for the lower V_C. The price is curvature. The V_C box at typical rose to 5.6 mV and the best TC at typical to 48 ppm/°C. The ADA's correction only matches the parabola of V_1 where x stays far from 1, and there it is too small.
+With the I_Q copy at 23.75/10 of a unit the ADA left 2.1 mV of curvature on V_C at typical, but its input branch carries I_A = (I_T − I_Qc)/2, which fell to 0.26 µA at 125 °C. In the 30-sample mismatch run of the trim bench one sample lost that branch at 125 °C and its output fell to 33 mV, so its codes were wrong. Near x = I_Qc/I_T = 1 the offset also grows so steeply that a few percent of mismatch in x moved V_C by about 10 mV at 125 °C, and many samples needed slope codes past the end of the range. A smaller copy alone traded this for curvature (5.6 mV box on V_C with the copy at 22/10), because the ADA was cancelling an 11.8 mV bow of V_1 by itself. The fix was to take the bow out of V_1 (next entry), after which the copy is 12.5/10 of a unit over a four-unit tail and x stays near 0.5 at 27 °C.
+
+## Convex bow of V_1 from the extractor
+
+Each gate-source voltage in the extractor runs in moderate inversion under a PTAT bias and bows by about −4 mV over −40 °C to 125 °C, while the model's threshold voltage is linear. V_E = 2·V_GS,b − V_GS,a keeps one such bow, and V_1 = 3·V_E − 2·V_GS,w triples it, so V_1 had an 11.8 mV box. The ratio I_a : I_b alone moved the box only between 9.9 mV and 11.8 mV. I_a is now 0.3·I_P plus 0.4·I_Q, so it rises faster with temperature than I_b (2.2·I_P), and V_1's box fell to 1.8 mV at typical.
+
+## Output spread over the mismatch run
+
+The untrimmed output spread by about 2.8 % sigma over the mismatch run, so one sample needed level code 63 and missed the trimmed-output limit. Replacing each group's mismatch term in turn showed the I_w mirror and its return at VE as the largest shares (about 14 mV each of V_C), because a copy error of I_w reaches V_1 through 2·R_K, followed by the squarer's short devices and the I_a sink. The I_w mirror is now made of 2x2 stacks of w = 20 µm, l = 4 µm (16 times the area), and the extractor's a device, I_b source and I_a sinks are 2x2 stacks of their units. Sigma(V_C) fell to about 1.8 % of V_C in the 30-sample run at typical.
 
 ## Zero state at the DC operating point
 
