@@ -65,3 +65,7 @@ The beta multiplier's start-up kick is a MIM capacitor, which does nothing at DC
 ## Code 15 of the ADA loop bench was code 8
 
 The `ada_pm` bench set code 15 with one `alterparam` call that named four parameters. ngspice applied only the first, so the loop at code 15 was the loop at code 8 and gave the same margin. Each parameter now has its own call, and code 15 shows 73.4° against 76.2° at code 8 at typical.
+
+## ADA phase margin of 49° at ss_cold
+
+After the retune for the extractor's I_Q share, and once the loop bench really set code 15, the ADA's margin at ss_cold was 49.0° at code 15 and 50.7° at code 8. The nulling resistor left the zero too high at the slow corner. The resistor is now 60 µm long instead of 40 µm and the Miller capacitor 36 µm square instead of 32 µm, and the margin at ss_cold rose to 70.5° at code 15.
