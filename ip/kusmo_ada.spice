@@ -76,8 +76,8 @@ xmk1 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 xmk2 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller compensation, the resistor moves the zero into the left half plane
-xcc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xcc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 * wire load estimates
 cw1 OUTA VSS 10f

@@ -1,6 +1,6 @@
 # KUSMO
 
-KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws about 27 µA at typical.
+KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws 28.5 µA at typical.
 
 A beta multiplier sets a PTAT current I_P. A threshold extractor of nfet_01v8_lvt devices with a 9:1 ratio gives V_E, a threshold voltage with its linear drift, and a weak-inversion device w gives V_GS,w below it. The core forms V_1 = 3·V_E − 2·V_GS,w. An asymmetric differential amplifier (ADA) follows V_1 with an offset set by unequal current densities in its input pair. A PTAT-squared current I_Q from a translinear squarer enters one side of the pair, so the offset carries both the rest of the PTAT term and a concave term against the curvature of V_1. The slope string sets the feedback of the ADA, the level string divides its output V_C down to 0.5 V, and a two-stage PMOS-input buffer drives VREF.
 
@@ -34,11 +34,45 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusmo.toml` of this version, on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. Mismatch figures come from the 30-sample run at typical.
+The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit eefad44 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. Mismatch figures come from the 30-sample run at typical.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| TC after trim, box, −40 °C to 125 °C | at most 80 ppm/°C (30 at tt, stretch) | 12.7 | 16.3 | 9.5 |
+| Trimmed output at 27 °C, error from 0.5 V | at most 0.3 % | 0.064 | 0.019 | 0.053 |
+| Codes chosen by the trim (level, slope) | | 32, 8 | 18, 13 | 46, 5 |
+| Untrimmed output after power-up | 0.472 V to 0.531 V | 0.5003 | 0.5136 | 0.4837 |
+| Start-up, within 1 % after the ramp ends | at most 50 µs | 6.3 | 9.3 | 2.5 |
+| Supply current | at most 30 µA at tt | 28.5 | 22.3 | 38.4 |
+| PSRR at 1 kHz | at least 30 dB | 49.5 | 40.9 | 43.7 |
+| Buffer phase margin, 10 pF | at least 50° | 72.7 | 74.6 | 68.7 |
+| ADA phase margin, least of slope codes 0, 8, 15 | at least 50° | 96.5 | 70.5 | 89.7 |
+| Model against transistors | at most 1 mV | open | open | open |
 
-The whole run took RUN_TIME of wall time on 8 cores.
+The 30 mismatch samples at typical give a TC after trim of 11.1 ppm/°C to 22.2 ppm/°C and a trimmed error of at most 0.096 %. Their level codes run from 18 to 55 and their slope codes from 4 to 12, so every sample stays inside both code ranges.
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Drain-source voltage of device w | at least 0.15 V at ff_hot | 0.59 | 0.32 | 0.91 |
+| Curvature box of VREF at nominal codes | at most 1.0 mV at tt | 0.94 | 1.06 | 0.80 |
+| Least branch current at the corner's temperature | at least 0.5 µA at ss_cold | 0.85 | 0.57 | 0.99 |
+| Least branch current over −40 °C to 125 °C | at least 0.5 µA | 0.66 | 0.57 | 0.79 |
+| Regulated follower phase margin | at least 50° | 78.7 | 81.6 | 74.0 |
+| I_Q against I_P², largest deviation | at most 5 % at tt | 0.54 | 1.29 | 1.49 |
+| Every code pin open, output change | at most 0.1 % | < 1e-6 | < 1e-6 | < 1e-6 |
+| Every code pin open, supply current change | at most 1 µA | < 1e-4 | < 1e-4 | < 1e-4 |
+
+The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row (85 µs at ff_hot).
+
+![Trimmed output against temperature](doc/vref_temperature.png)
+
+![Power-up](doc/startup.png)
+
+During the supply ramp VREF rises briefly to between 0.37 V and 0.73 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
+
+The whole run took 5 minutes 24 seconds of wall time on 8 cores.
 
 ## Use
 
