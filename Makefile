@@ -3,7 +3,7 @@
 CONFIG := signoff/kusmo.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff characterise level plots clean
+.PHONY: sim test unit signoff characterise crossings level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -27,6 +27,11 @@ signoff:
 # chord target S* for the trim procedure, from every slope code at typical
 characterise:
 	signoff sim trim/characterise.toml characterise --corner tt --samples 0
+
+# every bench once at the crossing corners, outside the sign-off
+crossings:
+	signoff sim benches/crossings.toml startup psrr buf_pm ada_pm trim core sq openpins \
+	  --corner ff_hot_low,ff_hot_highrc --samples 0
 
 # level string, typed out by its generator
 level:

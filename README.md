@@ -34,35 +34,35 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit eefad44 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. Mismatch figures come from the 30-sample run at typical.
+The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit 8655218 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| TC after trim, box, −40 °C to 125 °C | at most 80 ppm/°C (30 at tt, stretch) | 12.7 | 16.3 | 9.5 |
-| Trimmed output at 27 °C, error from 0.5 V | at most 0.3 % | 0.064 | 0.019 | 0.053 |
-| Codes chosen by the trim (level, slope) | | 32, 8 | 18, 13 | 46, 5 |
-| Untrimmed output after power-up | 0.472 V to 0.531 V | 0.5003 | 0.5136 | 0.4837 |
-| Start-up, within 1 % after the ramp ends | at most 50 µs | 6.3 | 9.3 | 2.5 |
-| Supply current | at most 30 µA at tt | 28.5 | 22.3 | 38.4 |
-| PSRR at 1 kHz | at least 30 dB | 49.5 | 40.9 | 43.7 |
-| Buffer phase margin, 10 pF | at least 50° | 72.7 | 74.6 | 68.7 |
-| ADA phase margin, least of slope codes 0, 8, 15 | at least 50° | 96.5 | 70.5 | 89.7 |
-| Model against transistors | at most 1 mV | open | open | open |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|---|
+| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 12.7 | 16.3 | 9.5 | 12.1 |
+| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.064 | 0.019 | 0.053 | 0.029 |
+| Codes chosen by the trim (level, slope) | | 32, 8 | 18, 13 | 46, 5 | 13, 4 |
+| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.5003 | 0.5136 | 0.4837 | 0.5191 |
+| Start-up, within 1 % after the ramp ends (µs) | at most 50 | 6.6 | 9.8 | 2.5 | 7.3 |
+| Supply current (µA) | at most 30 at tt | 28.5 | 22.3 | 38.4 | 30.4 |
+| PSRR at 1 kHz (dB) | at least 30 | 49.5 | 40.9 | 43.7 | 43.0 |
+| Buffer phase margin into 10 pF (°) | at least 50 | 72.7 | 74.6 | 68.7 | 69.8 |
+| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 95.1 | 79.1 | 104.8 | 63.5 |
+| Model against transistors (mV) | at most 1 | open | open | open | open |
 
 The 30 mismatch samples at typical give a TC after trim of 11.1 ppm/°C to 22.2 ppm/°C and a trimmed error of at most 0.096 %. Their level codes run from 18 to 55 and their slope codes from 4 to 12, so every sample stays inside both code ranges.
 
 The project's own rows, from the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Drain-source voltage of device w | at least 0.15 V at ff_hot | 0.59 | 0.32 | 0.91 |
-| Curvature box of VREF at nominal codes | at most 1.0 mV at tt | 0.94 | 1.06 | 0.80 |
-| Least branch current at the corner's temperature | at least 0.5 µA at ss_cold | 0.85 | 0.57 | 0.99 |
-| Least branch current over −40 °C to 125 °C | at least 0.5 µA | 0.66 | 0.57 | 0.79 |
-| Regulated follower phase margin | at least 50° | 78.7 | 81.6 | 74.0 |
-| I_Q against I_P², largest deviation | at most 5 % at tt | 0.54 | 1.29 | 1.49 |
-| Every code pin open, output change | at most 0.1 % | < 1e-6 | < 1e-6 | < 1e-6 |
-| Every code pin open, supply current change | at most 1 µA | < 1e-4 | < 1e-4 | < 1e-4 |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|---|
+| Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.59 | 0.32 | 0.91 | 0.30 |
+| Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 0.94 | 1.06 | 0.80 | 1.13 |
+| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.85 | 0.57 | 0.99 | 0.77 |
+| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.66 | 0.57 | 0.79 | 0.77 |
+| Regulated follower phase margin (°) | at least 50 | 78.7 | 81.6 | 74.0 | 79.3 |
+| I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.54 | 1.29 | 1.49 | 0.88 |
+| Every code pin open, output change (%) | at most 0.1 | < 1e-6 | < 1e-6 | < 1e-6 | < 1e-6 |
+| Every code pin open, supply current change (µA) | at most 1 | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
 
 The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row (85 µs at ff_hot).
 
@@ -70,9 +70,20 @@ The planted fault `tests/faults/no_startup.patch`, which ties off the start-up k
 
 ![Power-up](doc/startup.png)
 
-During the supply ramp VREF rises briefly to between 0.37 V and 0.73 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
+During the supply ramp VREF rises briefly to between 0.37 V and 0.76 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
 
-The whole run took 5 minutes 24 seconds of wall time on 8 cores.
+The whole run took 5 minutes 10 seconds of wall time on 8 cores.
+
+### Crossings
+
+`make crossings` runs every bench once at two more crossings, outside the sign-off: fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc). The third crossing, slow transistors with low resistance, is a corner of the sign-off itself (above). The table gives the figures at these crossings that lie beyond a limit or a rule, or that a row judges only at typical.
+
+| Item | ff_hot_low | ff_hot_highrc | Status |
+|---|---|---|---|
+| Supply current (µA) | 37.8 | 28.6 | the specification bounds it at typical only |
+| Curvature box of VREF (mV) | 0.79 | 1.32 | the own row holds at typical only |
+| Least current in the squarer's follower branch (µA) | 0.69 | 0.4955 | under the 0.5 µA rule, listed in `signoff/pending` |
+| TC after trim (ppm/°C) | 11.4 | 27.7 | met |
 
 ## Use
 
@@ -83,6 +94,8 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and th
 | `make sim` | power-up and trim of the whole reference at typical, printing VREF, TC and both codes |
 | `make test` | unit tests, then the whole `signoff run signoff/kusmo.toml`, then the open items of `signoff/pending` |
 | `make characterise` | sweeps every slope code at typical and prints the chord target for `trim/procedure.py` |
+| `make crossings` | every bench once at the crossing corners, outside the sign-off |
+| `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 
 CI runs `.ci/run`, which installs what it needs and runs `make test`.

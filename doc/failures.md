@@ -68,4 +68,4 @@ The `ada_pm` bench set code 15 with one `alterparam` call that named four parame
 
 ## ADA phase margin of 49° at ss_cold
 
-After the retune for the extractor's I_Q share, and once the loop bench really set code 15, the ADA's margin at ss_cold was 49.0° at code 15 and 50.7° at code 8. The nulling resistor left the zero too high at the slow corner. The resistor is now 60 µm long instead of 40 µm and the Miller capacitor 36 µm square instead of 32 µm, and the margin at ss_cold rose to 70.5° at code 15.
+After the retune for the extractor's I_Q share, and once the loop bench really set code 15, the ADA's margin at ss_cold was 49.0° at code 15 and 50.7° at code 8. The nulling resistor left the zero too high at the slow corner. A 60 µm resistor and a 36 µm square Miller capacitor gave 70.5° at ss_cold, but the crossing of slow transistors with low resistance (ss, −40 °C, 1.62 V, low R and C) then gave 48.9°, because the low-resistance corner shrinks the nulling resistor while the slow transistors keep the second pole low. The resistor is now 80 µm long and the capacitor 40 µm square, which gives 63.5° at that crossing, and the crossing is a corner of the sign-off configuration.
