@@ -50,6 +50,19 @@ def startup_curve(path):
     return times, volts
 
 
+def save_plot(path, curves, xlabel, ylabel, title):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for label, (x, y) in curves.items():
+        axes.plot(x, y, label=label)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/kusmo/spec"),
@@ -58,31 +71,21 @@ def main():
     args = parser.parse_args()
 
     # plot the trimmed output against temperature
-    figure, axes = plt.subplots(figsize=(6, 3.6))
+    curves = {}
     for corner in CORNERS:
         temps, volts = trimmed_curve(args.run / "trim" / corner / "trim.log")
-        axes.plot(temps, [v * 1e3 for v in volts], label=corner)
+        curves[corner] = (temps, [v * 1e3 for v in volts])
         print(f"{corner}: {len(temps)} points from {min(volts):.5f} V to {max(volts):.5f} V")
-    axes.set_xlabel("Temperature (°C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("Trimmed output, schematic")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(args.output / "vref_temperature.png", dpi=100)
+    save_plot(args.output / "vref_temperature.png", curves, "Temperature (°C)", "VREF (mV)",
+              "Trimmed output, schematic")
 
     # plot the power-up transient
-    figure, axes = plt.subplots(figsize=(6, 3.6))
+    curves = {}
     for corner in CORNERS:
         times, volts = startup_curve(args.run / "startup" / corner / "startup.dat")
-        axes.plot([t * 1e6 for t in times], volts, label=corner)
-    axes.set_xlabel("Time (µs)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("Power-up, 10 µs supply ramp, nominal codes, 10 pF")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(args.output / "startup.png", dpi=100)
+        curves[corner] = ([t * 1e6 for t in times], volts)
+    save_plot(args.output / "startup.png", curves, "Time (µs)", "VREF (V)",
+              "Power-up, 10 µs supply ramp, nominal codes, 10 pF")
     print(f"wrote {args.output / 'vref_temperature.png'} and {args.output / 'startup.png'}")
 
 
