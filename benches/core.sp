@@ -43,6 +43,13 @@ xcqaa nqa xdut.xcore.xvtx.qn nqm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 a
 xcqab nqa xdut.xcore.xvtx.qn nqm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcqac nqm xdut.xcore.xvtx.qn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcqad nqm xdut.xcore.xvtx.qn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* QN branch probe, a copy of the half-I_Q stack into 0.5 V
+vqn eq 0 0.5
+vmqn vdd nqp 0
+xcqpa eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vmw vdd nw 0
 xcwa iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcwb iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -60,6 +67,7 @@ let i_d = i(vmd)
 let i_q = i(vmq)
 let i_ada = i(vma)
 let i_w = i(vmw)
+let i_qn = i(vmqn)
 let v_c = v(xdut.vc)
 echo "vgsw_v = $&vgsw"
 echo "w_vds_v = $&wvds"
@@ -69,10 +77,11 @@ echo "id_ua = $&i_d"
 echo "iq_ua = $&i_q"
 echo "iada_ua = $&i_ada"
 echo "iw_ua = $&i_w"
-wrdata core_op.dat i_a i_d i_q i_ada i_w
+echo "iqn_ua = $&i_qn"
+wrdata core_op.dat i_a i_d i_q i_ada i_w i_qn
 dc temp -40 125 5
 let v1 = v(xdut.xcore.v1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
-wrdata core_branch.dat i(vmn)+i(vmqa) i(vmd) i(vmq) i(vma) i(vmw)
+wrdata core_branch.dat i(vmn)+i(vmqa) i(vmd) i(vmq) i(vma) i(vmw) i(vmqn)
 .endc
 .end

@@ -177,9 +177,9 @@ def main(argv):
         print(f"{prefix}ugf_khz = {crossing / 1e3:.3f}")
     elif kind == "core":
         # op currents are written with the scale first, each as a pair of columns
-        currents = read_columns(os.path.join(folder, "core_op.dat"), 10, min_rows=1)
+        currents = read_columns(os.path.join(folder, "core_op.dat"), 12, min_rows=1)
         print(f"min_branch_ua = {least_current(currents) * 1e6:.4f}")
-        currents = read_columns(os.path.join(folder, "core_branch.dat"), 10)
+        currents = read_columns(os.path.join(folder, "core_branch.dat"), 12)
         print(f"min_branch_range_ua = {least_current(currents) * 1e6:.4f}")
         sweep = read_columns(os.path.join(folder, "core_sweep.dat"), 6)
         temps = sweep[0]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Misses tc at corners
      - The squarer divides by I_F = 0.8·I_P + 3 I_D units, which is flat within 1 % over temperature.
      - Own row ``iq_law`` (sq bench, typical, at most 5 %).
+   * - R2
+     - The corner shift of the untrimmed output (level code 13 at ss_cold_lowrc, 46 at ff_hot, against 32 at tt) adds to the mismatch spread (about 9 codes sigma), so some samples at the extreme corners need a level code past 0 or 63. At ff_hot, sample 11 clamps at 63 and is left 0.50 % off after trim. The I_Q share in the extractor adds the squarer's offset to V_1, estimated from the kit's mismatch coefficient at about 0.7 % sigma of VREF.
+     - Misses vout_trim at corners
+     - Not fixed yet. The mend is less mismatch into V_1 (more area in the squarer loop and the I_Q copies, or a smaller I_Q share) and less corner spread of V_C.
+     - Own row ``vout_trim_corners`` (12 mismatch samples at ff_hot and ss_cold_lowrc), still missed and listed in ``signoff/pending``.
+   * - R3
+     - The half-I_Q branch (QN) that feeds the extractor's I_a had no current probe, and runs 0.54 µA at ss_cold. The 0.3·I_P leg of the I_a sink carries 0.16 µA at ss_cold.
+     - Minor
+     - The QN branch is probed. The rule is applied to each current path between the rails, and the I_a sink's two legs are parallel devices of one path (0.57 µA at ss_cold).
+     - Own rows ``least_branch`` and ``least_branch_range``.
+   * - R4
+     - At ss, −40 °C and 1.62 V the cascode on device w has about 1 mV across it and sits in triode, so the supply reaches the drain of w. In an AC deck written for the review, V_1 rejects 35 dB at 1 kHz there against 62 dB at tt.
+     - Minor
+     - Not fixed. The cell's comment says so, and the rejection at VREF still meets its limit (40.9 dB at ss_cold).
+     - The ``psrr`` row at every corner.

@@ -83,7 +83,8 @@ xmwdr DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xmwds DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwdt DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascode from the extractor's top node, so the supply never reaches the drain of w
+* cascode from the extractor's top node, to keep the supply off the drain of w
+* At ss, -40 C and 1.62 V it runs in triode and no longer screens the drain.
 xmc DW VT DC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_K sets I_w = (V_E - V_GS,w) / R_K

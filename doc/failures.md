@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept.
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept. The figures in an entry come from the single-bench runs (`signoff sim`) made while it was mended, at the corner that the entry names, or from the 30-sample run of the trim bench where it says so.
 
 ## First-order balance out of trim range
 
