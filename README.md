@@ -35,7 +35,7 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit 8655218 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical.
+The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit aa8d455 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ff_hot and ss_cold_lowrc.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
@@ -52,14 +52,17 @@ The figures below come from one `signoff run signoff/kusmo.toml` of the circuits
 
 The 30 mismatch samples at typical give a TC after trim of 11.1 ppm/°C to 22.2 ppm/°C and a trimmed error of at most 0.096 %. Their level codes run from 18 to 55 and their slope codes from 4 to 12, so every sample stays inside both code ranges.
 
+At the two corners where the untrimmed output is furthest from typical, 12 mismatch samples each were trimmed as well. At ss_cold_lowrc the error stays at or below 0.10 % (level codes 1 to 29, slope codes 0 to 6). At ff_hot one sample needs a level code above 63, clamps there and is left 0.50 % off after trim, so this row is open (see `signoff/pending` and the design review table, R2). Their TC after trim runs from 8.2 ppm/°C to 28.8 ppm/°C.
+
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
+| Trimmed output at 27 °C over 12 mismatch samples (%) | at most 0.3 at ff_hot and ss_cold_lowrc | | | 0.501 | 0.100 |
 | Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.59 | 0.32 | 0.91 | 0.30 |
 | Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 0.94 | 1.06 | 0.80 | 1.13 |
-| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.85 | 0.57 | 0.99 | 0.77 |
-| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.66 | 0.57 | 0.79 | 0.77 |
+| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.81 | 0.54 | 0.99 | 0.73 |
+| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.63 | 0.54 | 0.74 | 0.73 |
 | Regulated follower phase margin (°) | at least 50 | 78.7 | 81.6 | 74.0 | 79.3 |
 | I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.54 | 1.29 | 1.49 | 0.88 |
 | Every code pin open, output change (%) | at most 0.1 | < 1e-6 | < 1e-6 | < 1e-6 | < 1e-6 |
@@ -73,7 +76,7 @@ The planted fault `tests/faults/no_startup.patch`, which ties off the start-up k
 
 During the supply ramp VREF rises briefly to between 0.37 V and 0.76 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
 
-The whole run took 5 minutes 10 seconds of wall time on 8 cores.
+The whole run took 8 minutes 45 seconds of wall time on 8 cores, most of it in the 54 trim runs with mismatch.
 
 ### Crossings
 
