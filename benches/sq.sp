@@ -8,7 +8,7 @@ kusmo_sq bench: squarer law, divisor drift, branch currents, follower loop
 xmpx XO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmd XO A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmf P XG A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=558
+xrd A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=536
 xcx XO VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmoa P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmob P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,8 +10,9 @@ xmd X A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 * follower device, small to keep the gate load on X low
 xmf P X A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* R_D, sized for 1.0 uA in an outside copy on VBD
-xrd A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=558
+* R_D, sized for 1.0 uA in an outside copy on VBD, and for at least 0.5 uA
+* in the follower at ff, 125 C and 1.98 V with high resistance
+xrd A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=536
 
 * compensate at X
 xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -69,3 +69,7 @@ The `ada_pm` bench set code 15 with one `alterparam` call that named four parame
 ## ADA phase margin of 49° at ss_cold
 
 After the retune for the extractor's I_Q share, and once the loop bench really set code 15, the ADA's margin at ss_cold was 49.0° at code 15 and 50.7° at code 8. The nulling resistor left the zero too high at the slow corner. A 60 µm resistor and a 36 µm square Miller capacitor gave 70.5° at ss_cold, but the crossing of slow transistors with low resistance (ss, −40 °C, 1.62 V, low R and C) then gave 48.9°, because the low-resistance corner shrinks the nulling resistor while the slow transistors keep the second pole low. The resistor is now 80 µm long and the capacitor 40 µm square, which gives 63.5° at that crossing, and the crossing is a corner of the sign-off configuration.
+
+## Follower branch under 0.5 µA at a crossing
+
+The crossing run at ff, 125 °C and 1.98 V with high resistance put the regulated follower's branch, which carries I_D = V_GS,d/R_D, at 0.4955 µA. R_D was shortened from 558 µm to 536 µm, and the branch now carries 0.516 µA there. The level string's top was raised to 335 units for the 6 mV higher V_C, and the chord target was characterised again. The `sq` bench holds its own copy of the follower to open the loop, and it refused to measure until that copy's R_D was changed too.
