@@ -63,7 +63,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The squarer divides by I_F = 0.8·I_P + 3 I_D units, which is flat within 1 % over temperature.
      - Own row ``iq_law`` (sq bench, typical, at most 5 %).
    * - R2
-     - The corner shift of the untrimmed output (level code 13 at ss_cold_lowrc, 46 at ff_hot, against 32 at tt) adds to the mismatch spread (about 9 codes sigma), so some samples at the extreme corners need a level code past 0 or 63. At ff_hot, sample 11 clamps at 63 and is left 0.50 % off after trim. The I_Q share in the extractor adds the squarer's offset to V_1, estimated from the kit's mismatch coefficient at about 0.7 % sigma of VREF.
+     - The corner shift of the untrimmed output (level code 14 at ss_cold_lowrc, 47 at ff_hot, against 32 at tt) adds to the mismatch spread (about 9 codes sigma), so some samples at the extreme corners need a level code past 0 or 63. At ff_hot, sample 11 clamps at 63 and is left 2.14 % off after trim. The I_Q share in the extractor adds the squarer's offset to V_1, estimated from the kit's mismatch coefficient at about 0.7 % sigma of VREF.
      - Misses vout_trim at corners
      - Not fixed yet. The mend is less mismatch into V_1 (more area in the squarer loop and the I_Q copies, or a smaller I_Q share) and less corner spread of V_C.
      - Own row ``vout_trim_corners`` (12 mismatch samples at ff_hot and ss_cold_lowrc), still missed and listed in ``signoff/pending``.

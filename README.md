@@ -1,6 +1,6 @@
 # KUSMO
 
-KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws 28.5 µA at typical.
+KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws 28.6 µA at typical.
 
 A beta multiplier sets a PTAT current I_P. A threshold extractor of nfet_01v8_lvt devices with a 9:1 ratio gives V_E, a threshold voltage with its linear drift, and a weak-inversion device w gives V_GS,w below it. The core forms V_1 = 3·V_E − 2·V_GS,w. An asymmetric differential amplifier (ADA) follows V_1 with an offset set by unequal current densities in its input pair. A PTAT-squared current I_Q from a translinear squarer enters one side of the pair, so the offset carries both the rest of the PTAT term and a concave term against the curvature of V_1. A share of I_Q also biases the extractor, which takes most of the curvature out of V_1 before the ADA. The slope string sets the feedback of the ADA, the level string divides its output V_C down to 0.5 V, and a two-stage PMOS-input buffer drives VREF.
 
@@ -35,36 +35,36 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit aa8d455 (25 December 2026), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ff_hot and ss_cold_lowrc.
+The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit ab0cd63 (25 December 2026, the clean-clone run of `.ci/run`), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ff_hot and ss_cold_lowrc.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 12.7 | 16.3 | 9.5 | 12.1 |
-| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.064 | 0.019 | 0.053 | 0.029 |
-| Codes chosen by the trim (level, slope) | | 32, 8 | 18, 13 | 46, 5 | 13, 4 |
-| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.5003 | 0.5136 | 0.4837 | 0.5191 |
-| Start-up, within 1 % after the ramp ends (µs) | at most 50 | 6.6 | 9.8 | 2.5 | 7.3 |
-| Supply current (µA) | at most 30 at tt | 28.5 | 22.3 | 38.4 | 30.4 |
-| PSRR at 1 kHz (dB) | at least 30 | 49.5 | 40.9 | 43.7 | 43.0 |
+| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 11.6 | 13.6 | 16.3 | 18.1 |
+| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.064 | 0.074 | 0.036 | 0.024 |
+| Codes chosen by the trim (level, slope) | | 32, 9 | 19, 14 | 47, 6 | 14, 5 |
+| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.4998 | 0.5121 | 0.4846 | 0.5178 |
+| Start-up, within 1 % after the ramp ends (µs) | at most 50 | 6.5 | 9.7 | 2.5 | 7.1 |
+| Supply current (µA) | at most 30 at tt | 28.6 | 22.4 | 38.5 | 30.6 |
+| PSRR at 1 kHz (dB) | at least 30 | 48.3 | 40.6 | 43.0 | 42.8 |
 | Buffer phase margin into 10 pF (°) | at least 50 | 72.7 | 74.6 | 68.7 | 69.8 |
-| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 95.1 | 79.1 | 104.8 | 63.5 |
+| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 91.9 | 77.9 | 104.1 | 62.5 |
 | Model against transistors (mV) | at most 1 | open | open | open | open |
 
-The 30 mismatch samples at typical give a TC after trim of 11.1 ppm/°C to 22.2 ppm/°C and a trimmed error of at most 0.096 %. Their level codes run from 18 to 55 and their slope codes from 4 to 12, so every sample stays inside both code ranges.
+The 30 mismatch samples at typical give a TC after trim of 11.3 ppm/°C to 27.4 ppm/°C and a trimmed error of at most 0.100 %. Their level codes run from 15 to 58 and their slope codes from 5 to 13, so every sample stays inside both code ranges.
 
-At the two corners where the untrimmed output is furthest from typical, 12 mismatch samples each were trimmed as well. At ss_cold_lowrc the error stays at or below 0.10 % (level codes 1 to 29, slope codes 0 to 6). At ff_hot one sample needs a level code above 63, clamps there and is left 0.50 % off after trim, so this row is open (see `signoff/pending` and the design review table, R2). Their TC after trim runs from 8.2 ppm/°C to 28.8 ppm/°C.
+At the two corners where the untrimmed output is furthest from typical, 12 mismatch samples each were trimmed as well. At ss_cold_lowrc the error stays at or below 0.103 % (level codes 0 to 38, slope codes 1 to 7). At ff_hot one sample needs a level code above 63, clamps there and is left 2.14 % off after trim, so this row is open (see `signoff/pending` and the design review table, R2). The TC after trim of these samples runs from 9.2 ppm/°C to 27.7 ppm/°C.
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| Trimmed output at 27 °C over 12 mismatch samples (%) | at most 0.3 at ff_hot and ss_cold_lowrc | | | 0.501 | 0.100 |
-| Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.59 | 0.32 | 0.91 | 0.30 |
-| Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 0.94 | 1.06 | 0.80 | 1.13 |
-| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.81 | 0.54 | 0.99 | 0.73 |
-| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.63 | 0.54 | 0.74 | 0.73 |
-| Regulated follower phase margin (°) | at least 50 | 78.7 | 81.6 | 74.0 | 79.3 |
-| I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.54 | 1.29 | 1.49 | 0.88 |
+| Trimmed output at 27 °C over 12 mismatch samples (%) | at most 0.3 at ff_hot and ss_cold_lowrc | | | 2.14 | 0.103 |
+| Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.59 | 0.32 | 0.90 | 0.30 |
+| Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 0.93 | 1.05 | 0.79 | 1.12 |
+| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.79 | 0.53 | 1.02 | 0.72 |
+| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.62 | 0.53 | 0.73 | 0.72 |
+| Regulated follower phase margin (°) | at least 50 | 79.0 | 81.8 | 74.5 | 79.6 |
+| I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.73 | 1.49 | 1.47 | 1.06 |
 | Every code pin open, output change (%) | at most 0.1 | < 1e-6 | < 1e-6 | < 1e-6 | < 1e-6 |
 | Every code pin open, supply current change (µA) | at most 1 | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
 
@@ -76,7 +76,7 @@ The planted fault `tests/faults/no_startup.patch`, which ties off the start-up k
 
 During the supply ramp VREF rises briefly to between 0.37 V and 0.76 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
 
-The whole run took 8 minutes 45 seconds of wall time on 8 cores, most of it in the 54 trim runs with mismatch.
+The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 seconds of wall time on 8 cores. Most of that goes to the 54 trim runs with mismatch.
 
 ### Crossings
 
@@ -84,10 +84,10 @@ The whole run took 8 minutes 45 seconds of wall time on 8 cores, most of it in t
 
 | Item | ff_hot_low | ff_hot_highrc | Status |
 |---|---|---|---|
-| Supply current (µA) | 37.8 | 28.6 | the specification bounds it at typical only |
-| Curvature box of VREF (mV) | 0.79 | 1.32 | the own row holds at typical only |
-| Least current in the squarer's follower branch (µA) | 0.69 | 0.4955 | under the 0.5 µA rule, listed in `signoff/pending` |
-| TC after trim (ppm/°C) | 11.4 | 27.7 | met |
+| Supply current (µA) | 37.9 | 28.7 | the specification bounds it at typical only |
+| Curvature box of VREF (mV) | 0.78 | 1.32 | the own row holds at typical only |
+| Least current in the squarer's follower branch (µA) | 0.72 | 0.516 | met after R_D was shortened (it was 0.4955 µA) |
+| TC after trim (ppm/°C) | 11.1 | 16.4 | met |
 
 ## Use
 
@@ -125,7 +125,7 @@ The design follows the project's architecture plan except in these points.
 | Extractor bias | I_a : I_b = 4 : 9 from I_P | I_b = 2.2·I_P, I_a = 0.3·I_P + 0.4·I_Q, so kusmo_vtx has an IQ port inside the core | takes the convex bow of the extractor out of V_1 |
 | Squarer divisor | I_Q = I_P² / I_D | I_Q = 3.33·I_P² / I_F with I_F = 0.8·I_P + 3 I_D copies | I_D falls with temperature, so the plan's I_Q was not PTAT-squared |
 | ADA bias | curvature set by the bias of w | I_Q copy of 1.25 units over a four-unit I_P tail | the extractor's bias now carries most of the curvature correction |
-| Supply current | about 25 µA | 28.5 µA at typical | larger extractor bias and the I_Q share in I_a |
+| Supply current | about 25 µA | 28.6 µA at typical | larger extractor bias and the I_Q share in I_a |
 | Least branch | 0.5 µA at ss_cold | also 0.5 µA over −40 °C to 125 °C at every corner | the specification's rule covers the whole range |
 
 The beta multiplier starts from a MIM capacitor that couples the supply ramp into its gates and draws no static current. An operating point can still land in the zero-current state, so every bench that starts from an operating point sets a nodeset on the PTAT bias line, and start-up itself is shown only by the transient of the `startup` bench.
