@@ -74,7 +74,7 @@ The planted fault `tests/faults/no_startup.patch`, which ties off the start-up k
 
 ![Power-up](doc/startup.png)
 
-During the supply ramp VREF rises briefly to between 0.37 V and 0.76 V while the start-up kick and the buffer catch up, falls back and then settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
+During the supply ramp VREF overshoots while the start-up kick and the buffer catch up, with its highest point between 0.56 V (ff_hot) and 0.76 V (ss_cold_lowrc), then falls back and settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
 
 The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 seconds of wall time on 8 cores. Most of that goes to the 54 trim runs with mismatch.
 
