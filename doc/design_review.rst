@@ -68,9 +68,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Not fixed yet. The mend is less mismatch into V_1 (more area in the squarer loop and the I_Q copies, or a smaller I_Q share) and less corner spread of V_C.
      - Own row ``vout_trim_corners`` (12 mismatch samples at ff_hot and ss_cold_lowrc), still missed and listed in ``signoff/pending``.
    * - R3
-     - The half-I_Q branch (QN) that feeds the extractor's I_a had no current probe, and runs 0.54 µA at ss_cold. The 0.3·I_P leg of the I_a sink carries 0.16 µA at ss_cold.
+     - The half-I_Q branch (QN) that feeds the extractor's I_a had no current probe, and runs 0.53 µA at ss_cold. The 0.3·I_P leg of the I_a sink carries 0.16 µA at ss_cold.
      - Minor
-     - The QN branch is probed. The rule is applied to each current path between the rails, and the I_a sink's two legs are parallel devices of one path (0.57 µA at ss_cold).
+     - The QN branch is probed. The rule is applied to each current path between the rails, and the I_a sink's two legs are parallel devices of one path (0.56 µA at ss_cold).
      - Own rows ``least_branch`` and ``least_branch_range``.
    * - R4
      - At ss, −40 °C and 1.62 V the cascode on device w has about 1 mV across it and sits in triode, so the supply reaches the drain of w. In an AC deck written for the review, V_1 rejects 35 dB at 1 kHz there against 62 dB at tt.
