@@ -20,9 +20,6 @@ cload vref 0 10p
 .nodeset v(xdut.vbn)=0.45
 
 * current probes: unit copies on the bias lines, each into its own ammeter
-vmp vdd np 0
-xcp ip xdut.vbp np vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rcp ip 0 10k
 vmd nd vdd 0
 xcd nd xdut.vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vmq vdd nq 0
