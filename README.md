@@ -80,7 +80,7 @@ The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 sec
 
 ### Crossings
 
-`make crossings` runs every bench once at two more crossings, outside the sign-off: fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc). The third crossing, slow transistors with low resistance, is a corner of the sign-off itself (above). The table gives the figures at these crossings that lie beyond a limit or a rule, or that a row judges only at typical.
+`make crossings` runs every bench once at two more crossings, outside the sign-off. The figures below come from that run on the circuits at commit ab0cd63, with the `sq` bench run again after its copy of the follower was corrected. The crossings are fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc). The third crossing, slow transistors with low resistance, is a corner of the sign-off itself (above). The table gives the figures at these crossings that lie beyond a limit or a rule, or that a row judges only at typical.
 
 | Item | ff_hot_low | ff_hot_highrc | Status |
 |---|---|---|---|

@@ -56,7 +56,7 @@ Each gate-source voltage in the extractor runs in moderate inversion under a PTA
 
 ## Output spread over the mismatch run
 
-The untrimmed output spread by about 2.8 % sigma over the mismatch run, so one sample needed level code 63 and missed the trimmed-output limit. Replacing each group's mismatch term in turn showed the I_w mirror and its return at VE as the largest shares (about 14 mV each of V_C), because a copy error of I_w reaches V_1 through 2·R_K, followed by the squarer's short devices and the I_a sink. The I_w mirror is now made of 2x2 stacks of w = 20 µm, l = 4 µm (16 times the area), and the extractor's a device, I_b source and I_a sinks are 2x2 stacks of their units. Sigma(V_C) fell to about 1.8 % of V_C in the 30-sample run at typical.
+The untrimmed output spread by about 2.8 % sigma over the mismatch run, so one sample needed level code 63 and missed the trimmed-output limit. Switching off each group's mismatch term in turn, over 30 samples of an operating-point bench at typical, showed the I_w mirror and its return at VE as the largest shares (about 14 mV each of V_C), because a copy error of I_w reaches V_1 through 2·R_K, followed by the squarer's short devices and the I_a sink. The I_w mirror is now made of 2x2 stacks of w = 20 µm, l = 4 µm (16 times the area), and the extractor's a device, I_b source and I_a sinks are 2x2 stacks of their units. Sigma(V_C) fell to about 1.8 % of V_C in a 30-sample run of an operating-point bench at typical, and the trimmed output of the 30 samples in the trim bench stayed within 0.10 %.
 
 ## Zero state at the DC operating point
 
@@ -73,3 +73,7 @@ After the retune for the extractor's I_Q share, and once the loop bench really s
 ## Follower branch under 0.5 µA at a crossing
 
 The crossing run at ff, 125 °C and 1.98 V with high resistance put the regulated follower's branch, which carries I_D = V_GS,d/R_D, at 0.4955 µA. R_D was shortened from 558 µm to 536 µm, and the branch now carries 0.516 µA there. The level string's top was raised to 335 units for the 6 mV higher V_C, and the chord target was characterised again. The `sq` bench holds its own copy of the follower to open the loop, and it refused to measure until that copy's R_D was changed too.
+
+## Level code range at the extreme corners (open)
+
+The untrimmed output moves by +15 level codes at ff_hot and −18 at ss_cold_lowrc, and the mismatch spread at typical covers level codes 15 to 58. Together they exceed the 6-bit range, so sample 11 at ff_hot clamps at code 63 and is left 2.14 % off after trim (`signoff run signoff/kusmo.toml`, row `vout_trim_corners`). This is not fixed. The mend is less mismatch into V_1, from the squarer loop and the I_Q copies above all, and less corner spread of V_C. The row is listed in `signoff/pending`.
