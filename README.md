@@ -76,7 +76,7 @@ The planted fault `tests/faults/no_startup.patch`, which ties off the start-up k
 
 During the supply ramp VREF overshoots while the start-up kick and the buffer catch up, with its highest point between 0.56 V (ff_hot) and 0.76 V (ss_cold_lowrc), then falls back and settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
 
-The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 seconds of wall time on 8 cores, and 9 minutes 17 seconds in a second clean-clone run after the documents were updated. Most of that goes to the 54 trim runs with mismatch.
+The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 seconds of wall time on 8 cores, and between 8 minutes 27 seconds and 9 minutes 17 seconds in two later clean-clone runs, which gave the same figures. Most of that goes to the 54 trim runs with mismatch.
 
 ### Crossings
 
