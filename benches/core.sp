@@ -48,17 +48,29 @@ xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.
 xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vmw vdd nw 0
-xcwa iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcwb iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcwc nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcwd nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcwa iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcwb iwc xdut.xcore.xwip.dw nwm vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcwc nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcwd nwm xdut.xcore.xwip.dw nw vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 rcw iwc 0 10k
 
 .control
 set num_threads=1
+
+* every leg between the rails outside the squarer, with its unit count
+save v(xdut.xcore.ve) v(xdut.xcore.xwip.vk) v(xdut.xcore.xwip.dc) v(xdut.vc) v(xdut.xcore.v1) v(vref)
+save i(vmn) i(vmqa) i(vmd) i(vmq) i(vma) i(vmw) i(vmqn)
+save @m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xvtx.xmpbc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xvtx.xmaa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xvtx.xmqpc.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xwip.xmpwc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xwip.xmpvc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xwip.xmpnc.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xada.xmaa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xada.xmlbc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmqcc.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xada.xmqdc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id]
+
 op
 let vgsw = v(xdut.xcore.ve) - v(xdut.xcore.xwip.vk)
-let wvds = v(xdut.xcore.xwip.dw) - v(xdut.xcore.xwip.vk)
+let wvds = v(xdut.xcore.xwip.dc) - v(xdut.xcore.xwip.vk)
 let i_a = i(vmn) + i(vmqa)
 let i_d = i(vmd)
 let i_q = i(vmq)
@@ -80,5 +92,29 @@ dc temp -40 125 5
 let v1 = v(xdut.xcore.v1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
 wrdata core_branch.dat i(vmn)+i(vmqa) i(vmd) i(vmq) i(vma) i(vmw) i(vmqn)
+let leg0 = 1 * abs(@m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id])
+let leg1 = 1 * abs(@m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id])
+let leg2 = 1 * abs(@m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id])
+let leg3 = 4 * abs(@m.xdut.xcore.xvtx.xmpbc.msky130_fd_pr__pfet_01v8[id])
+let leg4 = 2 * abs(@m.xdut.xcore.xvtx.xmaa.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg5 = 4 * abs(@m.xdut.xcore.xvtx.xmqpc.msky130_fd_pr__pfet_01v8[id])
+let leg6 = 2 * abs(@m.xdut.xcore.xwip.xmpwc.msky130_fd_pr__pfet_01v8[id])
+let leg7 = 2 * abs(@m.xdut.xcore.xwip.xmpvc.msky130_fd_pr__pfet_01v8[id])
+let leg8 = 2 * abs(@m.xdut.xcore.xwip.xmpnc.msky130_fd_pr__pfet_01v8[id])
+let leg9 = 2 * abs(@m.xdut.xcore.xada.xmaa.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg10 = 2 * abs(@m.xdut.xcore.xada.xmlbc.msky130_fd_pr__pfet_01v8[id])
+let leg11 = 2 * abs(@m.xdut.xcore.xada.xmqcc.msky130_fd_pr__pfet_01v8[id])
+let leg12 = 2 * abs(@m.xdut.xcore.xada.xmqdc.msky130_fd_pr__pfet_01v8[id])
+let leg13 = 3 * abs(@m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id])
+let leg14 = 2 * abs(@m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg15 = 1 * abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id])
+let leg16 = 1 * abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id])
+let leg18 = 1 * abs(@m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[id])
+let leg19 = 1 * abs(@m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[id])
+let leg20 = 4 * abs(@m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id])
+* the level string takes what the ADA's output sources beyond its sink and the slope string
+let leg_level = 3 * abs(@m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id]) - 2 * abs(@m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
+wrdata core_legs.dat leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16 leg17 leg18 leg19 leg20 leg_level
 .endc
 .end

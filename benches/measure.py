@@ -7,6 +7,10 @@ import os
 import sys
 
 
+# legs between the rails that benches/core.sp writes to core_legs.dat
+LEGS = 22
+
+
 class MeasureError(ValueError):
     """The data cannot give the figure."""
 
@@ -154,15 +158,17 @@ def least_current(columns):
 def main(argv):
     """Print figures from a bench's data file."""
     if len(argv) < 3:
-        raise SystemExit("usage: measure.py startup|loop FILE [PREFIX]")
+        raise SystemExit("usage: measure.py KIND FILE [ARGUMENTS]")
     kind, path = argv[1], argv[2]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, path)
     if kind == "startup":
-        # wrdata repeats the time scale before each vector
+        # wrdata repeats the time scale before each vector; the ramp ends at 10 us
+        # unless the bench gives its own end in microseconds
+        ramp_end = float(argv[3]) * 1e-6 if len(argv) > 3 else 10e-6
         times, vref, _, current = read_columns(path, 4)
         final = final_value(times, vref, 5e-6)
-        settle = settle_time(times, vref, 10e-6, final, 0.01)
+        settle = settle_time(times, vref, ramp_end, final, 0.01)
         idd = final_value(times, current, 5e-6)
         print(f"vref_v = {final:.6f}")
         print(f"t_settle_us = {settle * 1e6:.3f}")
@@ -180,7 +186,9 @@ def main(argv):
         currents = read_columns(os.path.join(folder, "core_op.dat"), 12, min_rows=1)
         print(f"min_branch_ua = {least_current(currents) * 1e6:.4f}")
         currents = read_columns(os.path.join(folder, "core_branch.dat"), 12)
-        print(f"min_branch_range_ua = {least_current(currents) * 1e6:.4f}")
+        legs = read_columns(os.path.join(folder, "core_legs.dat"), 2 * LEGS)
+        print(f"min_branch_range_ua = {min(least_current(currents), least_current(legs)) * 1e6:.4f}")
+        print(f"min_leg_range_ua = {least_current(legs) * 1e6:.4f}")
         sweep = read_columns(os.path.join(folder, "core_sweep.dat"), 6)
         temps = sweep[0]
         for name, column in (("v1", 1), ("vc", 3), ("vref", 5)):

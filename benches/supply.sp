@@ -25,16 +25,16 @@ save v(vref) v(xdut.vc)
 
 * corner temperature
 dc vdd 1.62 1.98 0.02
-let change = 100 * (v(vref)[18] - v(vref)[0]) / v(vref)[9]
-let vc_change = 1000 * (v(xdut.vc)[18] - v(xdut.vc)[0])
+let change = 100 * abs(v(vref)[18] - v(vref)[0]) / v(vref)[9]
+let vc_change = 1000 * abs(v(xdut.vc)[18] - v(xdut.vc)[0])
 echo "dv_corner_pct = $&change"
 echo "dvc_corner_mv = $&vc_change"
 
 * 27 C, where the part is trimmed
 option temp=27
 dc vdd 1.62 1.98 0.02
-let change = 100 * (v(vref)[18] - v(vref)[0]) / v(vref)[9]
-let vc_change = 1000 * (v(xdut.vc)[18] - v(xdut.vc)[0])
+let change = 100 * abs(v(vref)[18] - v(vref)[0]) / v(vref)[9]
+let vc_change = 1000 * abs(v(xdut.vc)[18] - v(xdut.vc)[0])
 let room = v(vref)[9]
 echo "vref_27_v = $&room"
 echo "dv_pct = $&change"

@@ -197,6 +197,7 @@ def main():
         print(f"vout_err_pct = {abs(room / procedure.TARGET_V - 1) * 100:.4f}")
         print(f"level_code = {level}")
         print(f"slope_code = {slope}")
+        print(f"code_margin = {min(level, procedure.LEVEL_MAX - level, slope, procedure.SLOPE_MAX - slope)}")
         print(f"vref_27_v = {room:.6f}")
         print(f"readings = {part.readings}")
     finally:

@@ -19,8 +19,8 @@ xmn2h CS VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * cascode on the K = 8 device, so its drain no longer follows the supply
 xmc VBP VCN CS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode bias, one regular-threshold diode
-xmpc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode bias, one regular-threshold diode at I_P
+xmpc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnc VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R_P sets I_P = U_T ln8 / R_P

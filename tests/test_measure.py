@@ -122,6 +122,16 @@ def test_command_line_startup_case():
     assert float(figures["idd_ua"]) == pytest.approx(20.0, rel=1e-3)
 
 
+def test_command_line_startup_ramp_end():
+    print("settling counted from a ramp end given in microseconds")
+    result = subprocess.run([sys.executable, os.path.join("benches", "measure.py"), "startup", "startup_case.dat", "1"],
+                            env=dict(os.environ, SIGNOFF_DIR=CASES), capture_output=True, text=True,
+                            cwd=os.path.join(os.path.dirname(__file__), ".."))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_settle_us"]) == pytest.approx(9 + 4 * math.log(100), rel=0.02)
+
+
 def test_command_line_missing_file_fails():
     print("missing data file fails the command")
     result = subprocess.run([sys.executable, os.path.join("benches", "measure.py"), "startup", "nothing.dat"],
