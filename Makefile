@@ -3,7 +3,7 @@
 CONFIG := signoff/kusmo.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff characterise crossings level plots clean
+.PHONY: sim test unit signoff characterise crossings mismatch level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -27,6 +27,10 @@ signoff:
 # chord target S* for the trim procedure, from every slope code at typical
 characterise:
 	signoff sim trim/characterise.toml characterise --corner tt --samples 0
+
+# each group's share of the untrimmed output's mismatch, on the schematic
+mismatch:
+	signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:

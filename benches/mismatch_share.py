@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # to scale the mismatch draw.
 GROUPS = {
     "ptat": [("kusmo_ptat", r"x.*")],
+    "ptat_mirror": [("kusmo_ptat", r"xmp[12]")],
+    "ptat_pair": [("kusmo_ptat", r"xmn[12][a-z]?")],
     "sq": [("kusmo_sq", r"x.*")],
     "extractor": [("kusmo_vtx", r"xm(b|a)[a-z]+")],
     "extractor_bias": [("kusmo_vtx", r"xm(p|q|n)[a-z]+")],
@@ -125,6 +127,10 @@ def run(folder, header, netlist_text, label):
 
 
 def main():
+    chosen = sys.argv[1:] or list(GROUPS)
+    unknown = [group for group in chosen if group not in GROUPS]
+    if unknown:
+        raise SystemExit(f"error: unknown group {', '.join(unknown)}; groups are {', '.join(GROUPS)}")
     header, netlist, folder = (os.environ.get(key) for key in
                                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not header or not netlist or not folder:
@@ -138,7 +144,8 @@ def main():
     print(f"chord_mv = {(hot - room) * 1e3:.5f}")
 
     # each group's part of this draw: the change when its mismatch alone is taken out
-    for group, rules in GROUPS.items():
+    for group in chosen:
+        rules = GROUPS[group]
         print(f"running without the mismatch of {group}", file=sys.stderr)
         room_g, hot_g = run(folder, header, without_mismatch(text, rules), group)
         print(f"{group}_mv = {(room - room_g) * 1e3:.5f}")
