@@ -30,7 +30,7 @@ characterise:
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:
-	signoff sim benches/crossings.toml startup psrr buf_pm ada_pm trim core sq openpins \
+	signoff sim benches/crossings.toml startup psrr buf_pm buf_offset ada_pm trim core sq openpins \
 	  --corner ff_hot_low,ff_hot_highrc --samples 0
 
 # level string, typed out by its generator

@@ -66,7 +66,7 @@ save @m.xdut.xcore.xwip.xmpwc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xwip.xm
 save @m.xdut.xcore.xada.xmaa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xada.xmlbc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmqcc.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xcore.xada.xmqdc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id]
 
 op
 let vgsw = v(xdut.xcore.ve) - v(xdut.xcore.xwip.vk)
@@ -110,11 +110,11 @@ let leg14 = 2 * abs(@m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg15 = 1 * abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id])
 let leg16 = 1 * abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id])
-let leg18 = 1 * abs(@m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[id])
-let leg19 = 1 * abs(@m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[id])
-let leg20 = 4 * abs(@m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id])
-* the level string takes what the ADA's output sources beyond its sink and the slope string
-let leg_level = 3 * abs(@m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id]) - 2 * abs(@m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg18 = 12 * abs(@m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id])
+let leg19 = 12 * abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id])
+let leg20 = 2 * abs(@m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id])
+* the level string takes what the ADA output and the slope string bring to VC beyond its sink
+let leg_level = 3 * abs(@m.xdut.xcore.xada.xmo1.msky130_fd_pr__pfet_01v8[id]) - 2 * abs(@m.xdut.xcore.xada.xmk1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
 wrdata core_legs.dat leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16 leg17 leg18 leg19 leg20 leg_level
 .endc
 .end
