@@ -3,7 +3,7 @@
 CONFIG := signoff/kusmo.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff characterise crossings mismatch level plots clean
+.PHONY: sim test unit signoff characterise crossings mismatch power level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -31,6 +31,11 @@ characterise:
 # each group's share of the untrimmed output's mismatch, on the schematic
 mismatch:
 	signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic
+
+# power-up from a 10 ms ramp, and recovery from a 20 us dip to 0 V
+power:
+	signoff sim benches/power.toml startup_slow --corner ss_cold,ff_hot --samples 0
+	signoff sim benches/power.toml dip --corner tt,ss_cold --samples 0
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:

@@ -17,6 +17,7 @@ from trim import procedure  # noqa: E402
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -40, 125, 5
 LEVEL_BITS = ["l5", "l4", "l3", "l2", "l1", "l0"]
 SLOPE_BITS = ["s3", "s2", "s1", "s0"]
+SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 
 
 class SimulationError(RuntimeError):
@@ -137,6 +138,12 @@ class Part:
         text += "echo \"reading = $&reading\""
         return self.spice.value(text, "reading")
 
+    def at_supply(self, level, slope, vdd):
+        """Read at 27 C with the supply at `vdd`, the code pins following it."""
+        self.spice.command(f"alterparam vdd={vdd}\nreset")
+        self.codes = (level, slope)
+        return self.read(level, slope, procedure.T_ROOM)
+
     def half_sweep(self, start, stop, step):
         lines = self.spice.command(f"dc temp {start} {stop} {step}\nprint v(vref)")
         temps, volts = [], []
@@ -199,6 +206,11 @@ def main():
         print(f"slope_code = {slope}")
         print(f"code_margin = {min(level, procedure.LEVEL_MAX - level, slope, procedure.SLOPE_MAX - slope)}")
         print(f"vref_27_v = {room:.6f}")
+
+        # move the trimmed part across the supply range at 27 C
+        low = part.at_supply(level, slope, SUPPLY_LOW)
+        high = part.at_supply(level, slope, SUPPLY_HIGH)
+        print(f"supply_dv_pct = {abs(high - low) / procedure.TARGET_V * 100:.4f}")
         print(f"readings = {part.readings}")
     finally:
         spice.close()
