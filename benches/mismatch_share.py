@@ -15,7 +15,7 @@ GROUPS = {
     "ptat": [("kusmo_ptat", r"x.*")],
     "ptat_mirror": [("kusmo_ptat", r"xmp[12]")],
     "ptat_pair": [("kusmo_ptat", r"xmn[12][a-z]?")],
-    "sq": [("kusmo_sq", r"x.*")],
+    "sq": [("kusmo_rf", r"x.*"), ("kusmo_sq", r"xm.*")],
     "extractor": [("kusmo_vtx", r"xm(b|a)[a-z]+")],
     "extractor_bias": [("kusmo_vtx", r"xm(p|q|n)[a-z]+")],
     "w_device": [("kusmo_wip", r"xm(w|c)[a-z]*")],

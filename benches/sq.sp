@@ -1,26 +1,7 @@
 kusmo_sq bench: squarer law, divisor drift, branch currents, follower loop
 .include ip/kusmo_ptat.spice
+.include ip/kusmo_rf.spice
 .include ip/kusmo_sq.spice
-
-* Copy of the follower in kusmo_sq with the loop opened at the gate of its
-* follower device. Keep it equal to the cell; the deck stops when its I_D differs.
-.subckt follower_open VDD VSS VBP XO XG
-xmpx XO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmd XO A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmf P XG A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=536
-xcx XO VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xmoa P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmob P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfda PF P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfdb PF P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfdc PF P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw1 XO VSS 5f
-cw2 A VSS 10f
-cw3 P VSS 5f
-xmvpa PV P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmvpb PV P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends follower_open
 
 * supply, ramped for the start-up run
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -43,8 +24,8 @@ xdc idn vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 vd idp idn 0
 xdp idp idp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* opened follower, injection at its gate
-xrf vdd 0 vbp rx rxg follower_open
+* second follower, opened at its gate, injection there
+xrf vdd 0 vbp rp rx rxg kusmo_rf
 lbr rx rxg 1e12
 cinj inj rxg 1
 vinj inj 0 dc 0 ac 1
@@ -52,24 +33,21 @@ vinj inj 0 dc 0 ac 1
 .control
 set num_threads=1
 save i(vq) i(vp) i(vd) v(rx) v(rxg)
-+ @m.xsq.xmpx.msky130_fd_pr__pfet_01v8[id] @m.xsq.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xsq.xrf.xmpx.msky130_fd_pr__pfet_01v8[id] @m.xsq.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xsq.xmvn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsq.xmfp.msky130_fd_pr__pfet_01v8[id]
 + @m.xsq.xmp1.msky130_fd_pr__pfet_01v8[id]
 + @m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-+ v(xsq.x) v(xsq.a) v(xsq.p) v(xsq.s) v(xsq.d1) v(xsq.g1) v(xsq.g2) v(iq) v(vbd)
++ v(xsq.x) v(xsq.xrf.a) v(xsq.p) v(xsq.s) v(xsq.d1) v(xsq.g1) v(xsq.g2) v(iq) v(vbd)
 
 * operating point at the corner temperature
 echo "running the operating point"
 op
-echo "nodes x $&v(xsq.x) a $&v(xsq.a) p $&v(xsq.p) s $&v(xsq.s) d1 $&v(xsq.d1) g1 $&v(xsq.g1) g2 $&v(xsq.g2) iq $&v(iq) vbd $&v(vbd)"
-let i_follower = @m.xsq.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "nodes x $&v(xsq.x) a $&v(xsq.xrf.a) p $&v(xsq.p) s $&v(xsq.s) d1 $&v(xsq.d1) g1 $&v(xsq.g1) g2 $&v(xsq.g2) iq $&v(iq) vbd $&v(vbd)"
+let i_follower = @m.xsq.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_fp = abs(@m.xsq.xmfp.msky130_fd_pr__pfet_01v8[id])
 let i_fd = @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id] - abs(@m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id]) - i_fp
-let copy_err = abs(@m.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id] / i_follower - 1)
-echo "opened follower against the cell, relative I_D error $&copy_err"
 compose branch values $&i(vp) $&i(vq) $&i_follower $&i_fp $&i_fd
-+ $&@m.xsq.xmpx.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmvn.msky130_fd_pr__nfet_01v8_lvt[id]
++ $&@m.xsq.xrf.xmpx.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmvn.msky130_fd_pr__nfet_01v8_lvt[id]
 + $&@m.xsq.xmp1.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id]
 + $&@m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 let branch = abs(branch) * 1e6
@@ -82,7 +60,6 @@ let keep_id = {$op}.i(vd) * 1e6
 let keep_ip = {$op}.i(vp) * 1e6
 let keep_if = ({$op}.i_fp + {$op}.i_fd) * 1e6
 let keep_branch = vecmin({$op}.branch)
-let keep_copy_err = {$op}.copy_err
 setplot {$op}
 
 * follower loop, opened at its gate
@@ -97,8 +74,8 @@ meas ac rf_fc when loop_db=0
 meas ac rf_phase find loop_deg at=rf_fc
 echo "loop gain $&rf_dc_db dB at 10 Hz, phase $&rf_dc_deg deg, unity at $&rf_fc Hz"
 let pm = 180 + rf_phase
-* Keep the margin only for a copy equal to the cell and a negative-feedback loop.
-if (keep_copy_err < 1e-3) & (abs(rf_dc_deg) < 20) & (rf_dc_db > 20)
+* Keep the margin only for a negative-feedback loop with gain.
+if (abs(rf_dc_deg) < 20) & (rf_dc_db > 20)
   set ac = $curplot
   setplot const
   let keep_pm = {$ac}.pm
