@@ -1,16 +1,18 @@
 # KUSMO reference: simulation, tests and sign-off
 
 CONFIG := signoff/kusmo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff characterise crossings level plots clean
+.PHONY: sim test unit signoff layout characterise crossings level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# unit tests, then the whole sign-off, then what is still open
+# unit tests, then every sign-off configuration, then what is still open
 test: unit signoff
 
 unit:
@@ -18,11 +20,18 @@ unit:
 
 signoff:
 	@mkdir -p build
-	@status=0; signoff run $(CONFIG) > build/signoff.log 2>&1 || status=$$?; \
-	cat build/signoff.log; \
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	exit $$status
+
+# core layout from its script, into build/layout (never committed)
+layout:
+	$(MAGIC) layout/kusmo_core.tcl < /dev/null
 
 # chord target S* for the trim procedure, from every slope code at typical
 characterise:

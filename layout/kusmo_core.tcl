@@ -1,0 +1,640 @@
+# kusmo_core layout
+
+# matched groups, unit size (w l in um) and count
+set extractor_unit {1 8}
+set extractor_b 9
+set extractor_a 2
+set extractor_grid {4 6}
+set mirror_unit {20 4}
+set pair_unit {10 1}
+set pair_count 50
+set pair_small {3.6 1.2}
+set pair_grid {3 17}
+set rk_length 150
+set rk_prime 2
+set rz_length 80
+set mim_unit {20 20}
+set mim_count 4
+set mim_columns 2
+
+# device w, drawn as cells of several fingers
+set w_unit {10 1}
+set w_count 80
+set w_fingers 20
+
+set output build/layout/kusmo_core.gds
+set ports {VDD VSS VBP VBN IQ FB VC}
+
+# routing pitches (um)
+set gap 0.6
+set track_pitch 0.6
+set trunk_pitch 1.0
+set strip_pitch 1.6
+
+set extent {1e9 1e9 -1e9 -1e9}
+set segments {}
+set generated {}
+set names {}
+set cursor 0.0
+set wells {}
+
+# drawing
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global extent
+    set x1 [on_grid $x1]; set x2 [on_grid $x2]; set y1 [on_grid $y1]; set y2 [on_grid $y2]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    lassign $extent ex1 ey1 ex2 ey2
+    set extent [list [expr {min($ex1, $x1)}] [expr {min($ey1, $y1)}] \
+        [expr {max($ex2, $x2)}] [expr {max($ey2, $y2)}]]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack between two metals, pads first and cuts after
+proc stack {x y from to} {
+    set metals {metal1 metal2 metal3 metal4}
+    set cuts {via1 0.26 via2 0.28 via3 0.32}
+    for {set level $from} {$level <= $to} {incr level} {
+        square [lindex $metals [expr {$level - 1}]] $x $y 0.5
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set index [expr {2 * ($level - 1)}]
+        square [lindex $cuts $index] $x $y [lindex $cuts [expr {$index + 1}]]
+    }
+}
+
+# kit cells
+# A generator that is asked for a size it cannot draw prints a message on
+# stderr and draws another size, so any such message stops the script.
+proc generate {device args} {
+    global generated kit_messages
+    set key [list $device {*}$args]
+    if {[dict exists $generated $key]} {
+        return [dict get $generated $key]
+    }
+    load kusmo_devices
+    box 0 0 0 0
+    set kit_messages {}
+    rename ::puts ::kit_puts
+    proc ::puts {args} {
+        if {"stderr" in [lrange $args 0 end-1]} {
+            lappend ::kit_messages [lindex $args end]
+        }
+        ::kit_puts {*}$args
+    }
+    set instance generated[dict size $generated]
+    set failed [catch {magic::gencell sky130::$device $instance {*}$args} message]
+    rename ::puts {}
+    rename ::kit_puts ::puts
+    if {$failed} {
+        error "$device $args: $message"
+    }
+    if {[llength $kit_messages]} {
+        error "$device $args: [join $kit_messages {; }]"
+    }
+    set cell [instance list celldef $instance]
+    load kusmo_core
+    dict set generated $key $cell
+    return $cell
+}
+
+proc place {cell name x y} {
+    global names
+    set instance $name
+    set index 1
+    while {$instance in $names} {
+        set instance ${name}_[incr index]
+    }
+    lappend names $instance
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+    identify $instance
+}
+
+# slots: name w l fingers drain gate source
+proc units {name count w l drain gate source} {
+    set slots {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend slots [list $name$index $w $l 1 $drain $gate $source]
+    }
+    return $slots
+}
+
+# two units in parallel over two in parallel, the series node inside
+proc stacked {name w l drain gate middle source} {
+    return [concat [units ${name}u 2 $w $l $drain $gate $middle] \
+        [units ${name}l 2 $w $l $middle $gate $source]]
+}
+
+# common-centroid grid
+# Every slot pairs with its point mirror. Devices with an odd count share the
+# innermost pairs (or take the centre slot), the others fill the remaining
+# pairs from the centre outward by their remaining share, and empty slots
+# become dummies.
+proc centroid {rows columns groups dummy} {
+    set pairs {}
+    set centre {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set index [expr {$row * $columns + $column}]
+            set mirror [expr {($rows - 1 - $row) * $columns + $columns - 1 - $column}]
+            set distance [expr {($row - ($rows - 1) / 2.0) ** 2 + ($column - ($columns - 1) / 2.0) ** 2}]
+            if {$index == $mirror} {
+                set centre $index
+            } elseif {$index < $mirror} {
+                lappend pairs [list $distance $index $mirror]
+            }
+        }
+    }
+    set pairs [lsort -real -index 0 [lsort -integer -index 1 $pairs]]
+    set grid [lrepeat [expr {$rows * $columns}] $dummy]
+    set left {}
+    set total {}
+    set odd {}
+    foreach group $groups {
+        lassign $group name count
+        dict set left $name $count
+        dict set total $name $count
+        if {$count % 2} {lappend odd $name}
+        dict set slot $name [lindex $group 2]
+    }
+    if {$centre ne "" && [llength $odd]} {
+        set name [lindex $odd 0]
+        set odd [lrange $odd 1 end]
+        lset grid $centre [dict get $slot $name]
+        dict incr left $name -1
+    }
+    while {[llength $odd]} {
+        set pairs [lassign $pairs pair]
+        if {$pair eq ""} {error "centroid grid $rows x $columns is too small"}
+        foreach name [lrange $odd 0 1] index [lrange $pair 1 2] {
+            if {$name ne ""} {
+                lset grid $index [dict get $slot $name]
+                dict incr left $name -1
+            }
+        }
+        set odd [lrange $odd 2 end]
+    }
+    foreach pair $pairs {
+        set best ""
+        set share 0
+        dict for {name count} $left {
+            set fraction [expr {double($count) / [dict get $total $name]}]
+            if {$count >= 2 && $fraction > $share} {
+                set best $name
+                set share $fraction
+            }
+        }
+        if {$best eq ""} break
+        lset grid [lindex $pair 1] [dict get $slot $best]
+        lset grid [lindex $pair 2] [dict get $slot $best]
+        dict incr left $best -2
+    }
+    dict for {name count} $left {
+        if {$count} {error "centroid grid $rows x $columns is too small for $name"}
+    }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+# slots of a group with a dummy at each end, one list a row
+proc matched {kind rows columns groups unit} {
+    lassign $unit w l
+    set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set dummy [list dummy $w $l 1 $rail $rail $rail]
+    set result {}
+    foreach line [centroid $rows $columns $groups $dummy] {
+        set slots [list $dummy]
+        set index 0
+        foreach slot $line {
+            lset slot 0 [lindex $slot 0][incr index]
+            lappend slots $slot
+        }
+        lappend slots $dummy
+        lappend result $slots
+    }
+    return $result
+}
+
+# MOS cell shape, measured from the gate centre: finger pitch, half width,
+# poly contact offset, top and bottom reach, and the shift of the cell origin
+proc shape {kind w l fingers} {
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$fingers * $pitch / 2.0 + 0.145}]
+    set contact [expr {$kind eq "p" ? 0.32 : 0.275}]
+    set top [expr {$w / 2.0 + $contact + 0.165}]
+    set bottom [expr {$w / 2.0 + 0.13}]
+    # The generator centres the cell and rounds half a grid step upward.
+    set steps [expr {round(($top - $bottom) * 200.0)}]
+    set shift [expr {(($steps + 1) / 2) * 0.005}]
+    return [list $pitch $half $contact $top $bottom $shift]
+}
+
+# substrate or well tap with its pad to the rail at the left end
+proc tap {kind y x1 x2} {
+    global segments
+    if {$kind eq "p"} {
+        lassign {nsd nsc VDD} diffusion contact net
+    } else {
+        lassign {psd psc VSS} diffusion contact net
+    }
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    set x [expr {$x1 + 0.4}]
+    square metal1 $x $y 0.5
+    square mcon $x $y 0.17
+    square via1 $x $y 0.26
+    lappend segments [list $net metal2 $y $x $x]
+}
+
+# horizontal tracks of one channel, from the top down
+proc tracks {nets top} {
+    global track_pitch
+    set result {}
+    set y [expr {$top - 0.4}]
+    foreach net $nets {
+        dict set result $net $y
+        set y [expr {$y - $track_pitch}]
+    }
+    return [list $result [expr {$y + $track_pitch - 0.4}]]
+}
+
+# stubs from the pins to their tracks, and one segment a net
+proc connect {pins tracks} {
+    global segments
+    set spans {}
+    foreach pin $pins {
+        lassign $pin x y net
+        set track [dict get $tracks $net]
+        if {$track < $y} {
+            rect metal1 [expr {$x - 0.13}] [expr {$track - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$track + 0.16}]
+        }
+        square via1 $x $track 0.26
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        set xs [lsort -real $xs]
+        lappend segments [list $net metal2 [dict get $tracks $net] [lindex $xs 0] [lindex $xs end]]
+    }
+}
+
+# one row of MOS cells with its gate channel above and drain channel below
+proc row {kind slots} {
+    global cursor gap wells
+    set device [expr {$kind eq "p" ? "pfet_01v8" : "nfet_01v8_lvt"}]
+    set gates {}
+    set drains {}
+    set reach 0
+    foreach slot $slots {
+        lassign $slot name w l fingers drain gate source
+        if {$gate ni $gates} {lappend gates $gate}
+        foreach net [list $drain $source] {
+            if {$net ni $drains} {lappend drains $net}
+        }
+        set reach [expr {max($reach, [lindex [shape $kind $w $l $fingers] 3])}]
+    }
+
+    # gate channel and upper tap
+    lassign [tracks $gates $cursor] gate_tracks bottom
+    set upper [expr {$bottom - 0.45}]
+    set top [expr {$upper - 0.555}]
+
+    # cells, left to right, contacts aligned at the top
+    set x 0.0
+    set low $top
+    set up {}
+    set down {}
+    foreach slot $slots {
+        lassign $slot name w l fingers drain gate source
+        lassign [shape $kind $w $l $fingers] pitch half contact reach_top reach_bottom shift
+        set cell [generate sky130_fd_pr__$device w $w l $l nf $fingers guard 0 topc 1 botc 0]
+        set centre [expr {$x + $half}]
+        set gate_y [expr {$top - $reach_top}]
+        place $cell $name $centre [expr {$gate_y + $shift}]
+        for {set finger 0} {$finger <= $fingers} {incr finger} {
+            set net [expr {$finger % 2 ? $source : $drain}]
+            lappend down [list [expr {$centre + ($finger - $fingers / 2.0) * $pitch}] \
+                [expr {$gate_y - $w / 2.0}] $net]
+        }
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            lappend up [list [expr {$centre + ($finger - ($fingers - 1) / 2.0) * $pitch}] \
+                [expr {$gate_y + $w / 2.0 + $contact}] $gate]
+        }
+        set low [expr {min($low, $gate_y - $reach_bottom)}]
+        set x [expr {$x + 2 * $half + $gap}]
+    }
+    set right [expr {$x - $gap}]
+
+    # lower tap and drain channel
+    set lower [expr {$low - 0.555}]
+    lassign [tracks $drains [expr {$lower - 0.35}]] drain_tracks bottom
+    tap $kind $upper -1.2 [expr {$right + 0.4}]
+    tap $kind $lower -1.2 [expr {$right + 0.4}]
+    connect $up $gate_tracks
+    connect $down $drain_tracks
+    if {$kind eq "p"} {
+        lappend wells [list -1.7 [expr {$lower - 0.6}] [expr {$right + 0.9}] [expr {$upper + 0.6}]]
+    }
+    set cursor $bottom
+}
+
+# MIM capacitors in rows, top plates joined above and bottom plates below
+proc capacitors {count columns unit top_net bottom_net} {
+    global cursor segments
+    lassign $unit w l
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set pitch [expr {$w + 1.86 + 2.0}]
+    for {set first 0} {$first < $count} {incr first $columns} {
+        set centre_y [expr {$cursor - $l / 2.0 - 1.8}]
+        set top_bar [expr {$centre_y + $l / 2.0 + 1.2}]
+        set bottom_bar [expr {$centre_y - $l / 2.0 - 1.2}]
+        set last [expr {min($count, $first + $columns)}]
+        for {set index $first} {$index < $last} {incr index} {
+            set centre_x [expr {($index - $first) * $pitch + $w / 2.0 + 0.93}]
+            place $cell mim [expr {$centre_x}] $centre_y
+            rect metal4 [expr {$centre_x - 1.73}] [expr {$centre_y + $l / 2.0 - 1.0}] \
+                [expr {$centre_x + 0.27}] $top_bar
+            rect metal4 [expr {$centre_x + $w / 2.0 + 0.43}] [expr {$centre_y - $l / 2.0}] \
+                [expr {$centre_x + $w / 2.0 + 0.91}] $bottom_bar
+        }
+        set right [expr {$centre_x + $w / 2.0 + 0.91}]
+        lappend segments [list $top_net metal4 $top_bar 0 $right]
+        lappend segments [list $bottom_net metal4 $bottom_bar 0 $right]
+        set cursor [expr {$bottom_bar - 0.9}]
+    }
+}
+
+# rows of the core, from the top down
+set rows {}
+
+# I_w mirror and its copies to V1 and to the n mirror
+foreach line [matched p 1 12 [list \
+        [list pwu 2 [list pwu {*}$mirror_unit 1 DW DW MPW_M]] \
+        [list pwl 2 [list pwl {*}$mirror_unit 1 MPW_M DW VDD]] \
+        [list pvu 2 [list pvu {*}$mirror_unit 1 V1 DW MPV_M]] \
+        [list pvl 2 [list pvl {*}$mirror_unit 1 MPV_M DW VDD]] \
+        [list pnu 2 [list pnu {*}$mirror_unit 1 NW DW MPN_M]] \
+        [list pnl 2 [list pnl {*}$mirror_unit 1 MPN_M DW VDD]]] $mirror_unit] {
+    lappend rows p $line
+}
+
+# I_b and half I_Q sources, ADA loads and output stage
+lappend rows p [concat \
+    [stacked pb 22 2 TOP VBP SB VDD] \
+    [stacked qp 5 2 QN IQ SP VDD] \
+    [units mla 1 10 2 DA DA VDD] \
+    [units mlb 1 10 2 OUTA DA VDD] \
+    [units mqd 1 10 2 IQ IQ VDD] \
+    [units mqc 1 12.5 2 OUTA IQ VDD] \
+    [units mo 3 10 2 VC OUTA VDD]]
+
+# n mirror of I_w and its return to VE
+foreach line [matched n 1 8 [list \
+        [list nwu 2 [list nwu {*}$mirror_unit 1 NW NW MNW_M]] \
+        [list nwl 2 [list nwl {*}$mirror_unit 1 MNW_M NW VSS]] \
+        [list neu 2 [list neu {*}$mirror_unit 1 VE NW MNE_M]] \
+        [list nel 2 [list nel {*}$mirror_unit 1 MNE_M NW VSS]]] $mirror_unit] {
+    lappend rows n $line
+}
+
+# device w and its cascode
+set w_cells {}
+for {set index 0} {$index < $w_count / $w_fingers} {incr index} {
+    lappend w_cells [list mw$index {*}$w_unit $w_fingers DC VE VK]
+}
+lappend rows n [concat [lrange $w_cells 0 1] [list [list mc {*}$w_unit 1 DW TOP DC]]]
+if {[llength $w_cells] > 2} {
+    lappend rows n [lrange $w_cells 2 end]
+}
+
+# ADA input pair, the small device at the centre
+foreach line [matched n {*}$pair_grid [list \
+        [list ma 1 [list ma {*}$pair_small 1 DA FB TAIL]] \
+        [list mb $pair_count [list mb {*}$pair_unit 1 OUTA V1 TAIL]]] $pair_unit] {
+    lappend rows n $line
+}
+
+# ADA tail and output sink
+lappend rows n [concat [units mt 4 10 2 TAIL VBN VSS] [units mk 2 10 2 VC VBN VSS]]
+
+# extractor a and b units
+foreach line [matched n {*}$extractor_grid [list \
+        [list bu $extractor_b [list bu {*}$extractor_unit 1 TOP TOP MID]] \
+        [list bl $extractor_b [list bl {*}$extractor_unit 1 MID MID VSS]] \
+        [list au $extractor_a [list au {*}$extractor_unit 1 VDD TOP SF]] \
+        [list al $extractor_a [list al {*}$extractor_unit 1 SF TOP VE]]] $extractor_unit] {
+    lappend rows n $line
+}
+
+# half I_Q diode and I_a sinks
+lappend rows n [concat \
+    [stacked qn 5 2 QN QN SN VSS] \
+    [stacked na 3 2 VE VBN SA VSS] \
+    [stacked qa 4 2 VE QN SQ VSS]]
+
+# resistor strips, R_K at the centre of R_K' and a dummy at each end
+proc resistors {} {
+    global rk_length rk_prime rz_length
+    set chain [list [list rk 1 [list rk $rk_length VK VSS]]]
+    set from V1
+    for {set index 1} {$index <= $rk_prime} {incr index} {
+        set to [expr {$index == $rk_prime ? "VE" : "VM$index"}]
+        if {$index % 2} {
+            lappend chain [list rp$index 1 [list rp$index $rk_length $from $to]]
+        } else {
+            lappend chain [list rp$index 1 [list rp$index $rk_length $to $from]]
+        }
+        set from $to
+    }
+    set dummy [list dummy $rk_length VSS VSS]
+    set strips [concat [list $dummy] [lindex [centroid 1 [expr {$rk_prime + 1}] $chain $dummy] 0] \
+        [list $dummy [list rz $rz_length CZ VC]]]
+    return $strips
+}
+
+proc main {} {
+    global rows cursor wells segments extent ports output
+    global mim_count mim_columns mim_unit trunk_pitch strip_pitch
+    file mkdir [file dirname $output]
+    load kusmo_core
+
+    # transistor rows and capacitors
+    set previous ""
+    foreach {kind slots} $rows {
+        if {$previous ne "" && $kind ne $previous} {
+            set cursor [expr {$cursor - 1.5}]
+        }
+        row $kind $slots
+        set previous $kind
+    }
+    foreach well $wells {
+        rect nwell {*}$well
+    }
+    set cursor [expr {$cursor - 1.0}]
+    capacitors $mim_count $mim_columns $mim_unit OUTA CZ
+
+    # resistor pins leave on metal4 above and below the strips
+    set strips [resistors]
+    set count [llength $strips]
+    set strip_top -1.0
+    set pins {}
+    set index 0
+    foreach strip $strips {
+        lassign $strip name length top_net bottom_net
+        set upper_line [expr {$strip_top + 1.0 + $index * 1.0}]
+        set lower_line [expr {$strip_top - $length - 5.2 - ($count - 1 - $index) * 1.0}]
+        lappend pins [list $index $name $length $top_net $upper_line $bottom_net $lower_line]
+        lappend segments [list $top_net metal4 $upper_line strip$index strip$index]
+        lappend segments [list $bottom_net metal4 $lower_line strip$index strip$index]
+        incr index
+    }
+
+    # trunks: every net with more than one segment, and every port
+    set spans {}
+    foreach segment $segments {
+        lassign $segment net layer y
+        dict lappend spans $net $y
+    }
+    set trunks {}
+    dict for {net ys} $spans {
+        if {[llength $ys] > 1 || $net in $ports} {
+            set ys [lsort -real $ys]
+            set low [lindex $ys 0]
+            # VSS runs on to the guard ring below everything
+            if {$net eq "VSS"} {set low -1e9}
+            lappend trunks [list $net $low [lindex $ys end]]
+        }
+    }
+
+    # pack trunks into columns, the longest first
+    set columns {}
+    set column_of {}
+    foreach trunk [lsort -command {apply {{a b} {
+            expr {([lindex $b 2] - [lindex $b 1]) > ([lindex $a 2] - [lindex $a 1]) ? 1 : -1}}}} $trunks] {
+        lassign $trunk net low high
+        set placed -1
+        for {set column 0} {$column < [llength $columns]} {incr column} {
+            set free 1
+            foreach span [lindex $columns $column] {
+                if {$low < [lindex $span 1] + 1.5 && $high > [lindex $span 0] - 1.5} {set free 0}
+            }
+            if {$free} {set placed $column; break}
+        }
+        if {$placed < 0} {
+            set placed [llength $columns]
+            lappend columns {}
+        }
+        lset columns $placed [concat [lindex $columns $placed] [list [list $low $high]]]
+        dict set column_of $net [expr {-2.2 - $placed * $trunk_pitch}]
+    }
+    set bus_left [expr {-2.2 - ([llength $columns] - 1) * $trunk_pitch}]
+
+    # resistor strips left of the bus
+    set strip_x {}
+    foreach pin $pins {
+        lassign $pin index name length top_net upper_line bottom_net lower_line
+        set x [expr {$bus_left - 2.0 - ($count - 1 - $index) * $strip_pitch}]
+        dict set strip_x strip$index $x
+        set cell [generate sky130_fd_pr__res_high_po_0p35 l $length guard 0]
+        set centre [expr {$strip_top - $length / 2.0 - 2.08}]
+        place $cell $name $x $centre
+        set upper_pin [expr {$centre + $length / 2.0 + 1.0}]
+        set lower_pin [expr {$centre - $length / 2.0 - 1.0}]
+        rect metal1 [expr {$x - 0.13}] $upper_pin [expr {$x + 0.13}] $upper_line
+        rect metal1 [expr {$x - 0.13}] $lower_pin [expr {$x + 0.13}] $lower_line
+        stack $x $upper_line 1 4
+        stack $x $lower_line 1 4
+    }
+
+    # segments, on to their trunks
+    set metal4_spans {}
+    foreach segment $segments {
+        lassign $segment net layer y x1 x2
+        if {[dict exists $strip_x $x1]} {
+            set x1 [dict get $strip_x $x1]
+            set x2 $x1
+        }
+        if {[dict exists $column_of $net]} {
+            set trunk [dict get $column_of $net]
+            if {$trunk < $x1} {
+                set x1 $trunk
+            } else {
+                set x2 $trunk
+            }
+            if {$layer eq "metal2"} {
+                square via2 $trunk $y 0.28
+            } else {
+                square via3 $trunk $y 0.32
+            }
+        }
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x1 - 0.3}] [expr {$y - 0.15}] [expr {$x2 + 0.3}] [expr {$y + 0.15}]
+        } else {
+            foreach span $metal4_spans {
+                lassign $span other low high
+                if {abs($other - $y) < 0.9 && $x1 < $high + 0.5 && $x2 > $low - 0.5} {
+                    error "metal4 segments of $net cross at y $y"
+                }
+            }
+            lappend metal4_spans [list $y $x1 $x2]
+            rect metal4 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+
+    # guard ring around the core
+    lassign $extent x1 y1 x2 y2
+    set x1 [expr {$x1 - 1.5}]; set y1 [expr {$y1 - 1.5}]
+    set x2 [expr {$x2 + 1.5}]; set y2 [expr {$y2 + 1.5}]
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+            [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect psd [expr {$a - 0.4}] [expr {$b - 0.4}] [expr {$c + 0.4}] [expr {$d + 0.4}]
+        rect locali [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect metal1 [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect mcon [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+
+    # trunks, VSS down to the ring, ports labelled at the top
+    foreach trunk $trunks {
+        lassign $trunk net low high
+        set x [dict get $column_of $net]
+        if {$net eq "VSS"} {
+            set low $y1
+            stack $x $y1 1 3
+        }
+        rect metal3 [expr {$x - 0.25}] [expr {$low - 0.3}] [expr {$x + 0.25}] [expr {$high + 0.3}]
+        if {$net in $ports} {
+            box [on_grid [expr {$x - 0.25}]]um [on_grid [expr {$high - 0.3}]]um \
+                [on_grid [expr {$x + 0.25}]]um [on_grid [expr {$high + 0.3}]]um
+            label $net c metal3
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+
+    puts "kusmo_core: [llength $columns] trunk columns, [format %.1f [expr {$x2 - $x1 + 0.8}]] x [format %.1f [expr {$y2 - $y1 + 0.8}]] um"
+    select top cell
+    gds write $output
+    puts "kusmo_core: wrote $output"
+}
+
+if {[catch main message]} {
+    puts stderr "kusmo_core: $message"
+    exit 1
+}
+quit -noprompt
