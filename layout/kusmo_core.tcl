@@ -1,15 +1,20 @@
 # kusmo_core layout
 
-# matched groups, unit size (w l in um) and count
+# matched groups, unit size (w l in um, fingers) and count
+# A 40 um mirror unit is drawn as two 20 um fingers to keep every diffusion
+# within 15 um of a tap (LU.2, LU.3).
 set extractor_unit {1 8}
 set extractor_b 9
 set extractor_a 2
 set extractor_grid {4 6}
-set mirror_unit {20 4}
+set mirror_unit {20 4 2}
+set mirror_grid {2 6}
+set return_grid {2 4}
 set pair_unit {10 1}
 set pair_count 50
 set pair_small {3.6 1.2}
-set pair_grid {3 17}
+set pair_grid {3 18}
+set load_unit {10 2}
 set rk_length 150
 set rk_prime 2
 set rz_length 80
@@ -21,6 +26,12 @@ set mim_columns 2
 set w_unit {10 1}
 set w_count 80
 set w_fingers 20
+
+# stacks of unit devices, as many in series as in parallel
+set bias_stack 4
+set mirror_stack 2
+set ada_stack 2
+set tail_count 4
 
 set output build/layout/kusmo_core.gds
 set ports {VDD VSS VBP VBN IQ FB VC}
@@ -129,10 +140,38 @@ proc units {name count w l drain gate source} {
     return $slots
 }
 
-# two units in parallel over two in parallel, the series node inside
-proc stacked {name w l drain gate middle source} {
-    return [concat [units ${name}u 2 $w $l $drain $gate $middle] \
-        [units ${name}l 2 $w $l $middle $gate $source]]
+# size units in parallel, size levels in series
+# The inner nodes are numbered from the drain (SB1, SB2, ...), except the one
+# node of a 2x2 stack, which keeps the bare name as in the netlist.
+proc inner {prefix size} {
+    if {$size == 2} {return [list $prefix]}
+    set nets {}
+    for {set level 1} {$level < $size} {incr level} {
+        lappend nets $prefix$level
+    }
+    return $nets
+}
+
+proc stacked {name size w l drain gate middle source} {
+    set nets [concat [list $drain] [inner $middle $size] [list $source]]
+    set slots {}
+    for {set level 0} {$level < $size} {incr level} {
+        lappend slots {*}[units ${name}${level}_ $size $w $l \
+            [lindex $nets $level] $gate [lindex $nets $level+1]]
+    }
+    return $slots
+}
+
+# centroid groups of a stack, one a level
+proc levels {name size unit drain gate middle source} {
+    set nets [concat [list $drain] [inner $middle $size] [list $source]]
+    set groups {}
+    for {set level 0} {$level < $size} {incr level} {
+        set group ${name}${level}_
+        lappend groups [list $group $size [list $group {*}[lrange [concat $unit 1] 0 2] \
+            [lindex $nets $level] $gate [lindex $nets $level+1]]]
+    }
+    return $groups
 }
 
 # common-centroid grid
@@ -211,9 +250,9 @@ proc centroid {rows columns groups dummy} {
 
 # slots of a group with a dummy at each end, one list a row
 proc matched {kind rows columns groups unit} {
-    lassign $unit w l
+    lassign [concat $unit 1] w l fingers
     set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
-    set dummy [list dummy $w $l 1 $rail $rail $rail]
+    set dummy [list dummy $w $l $fingers $rail $rail $rail]
     set result {}
     foreach line [centroid $rows $columns $groups $dummy] {
         set slots [list $dummy]
@@ -383,32 +422,35 @@ proc capacitors {count columns unit top_net bottom_net} {
 set rows {}
 
 # I_w mirror and its copies to V1 and to the n mirror
-foreach line [matched p 1 12 [list \
-        [list pwu 2 [list pwu {*}$mirror_unit 1 DW DW MPW_M]] \
-        [list pwl 2 [list pwl {*}$mirror_unit 1 MPW_M DW VDD]] \
-        [list pvu 2 [list pvu {*}$mirror_unit 1 V1 DW MPV_M]] \
-        [list pvl 2 [list pvl {*}$mirror_unit 1 MPV_M DW VDD]] \
-        [list pnu 2 [list pnu {*}$mirror_unit 1 NW DW MPN_M]] \
-        [list pnl 2 [list pnl {*}$mirror_unit 1 MPN_M DW VDD]]] $mirror_unit] {
+foreach line [matched p {*}$mirror_grid [concat \
+        [levels pw $mirror_stack $mirror_unit DW DW MPW_M VDD] \
+        [levels pv $mirror_stack $mirror_unit V1 DW MPV_M VDD] \
+        [levels pn $mirror_stack $mirror_unit NW DW MPN_M VDD]] $mirror_unit] {
     lappend rows p $line
 }
 
-# I_b and half I_Q sources, ADA loads and output stage
+# I_b source and output stage
 lappend rows p [concat \
-    [stacked pb 22 2 TOP VBP SB VDD] \
-    [stacked qp 5 2 QN IQ SP VDD] \
-    [units mla 1 10 2 DA DA VDD] \
-    [units mlb 1 10 2 OUTA DA VDD] \
-    [units mqd 1 10 2 IQ IQ VDD] \
-    [units mqc 1 12.5 2 OUTA IQ VDD] \
+    [stacked pb $bias_stack 22 2 TOP VBP SB VDD] \
     [units mo 3 10 2 VC OUTA VDD]]
 
+# half I_Q source, I_Q diode and its copy
+lappend rows p [concat \
+    [stacked qp $bias_stack 5 2 QN IQ SP VDD] \
+    [stacked mqd $ada_stack 10 2 IQ IQ QD VDD] \
+    [stacked mqc $ada_stack 12.5 2 OUTA IQ QC VDD]]
+
+# ADA mirror load
+foreach line [matched p 1 [expr {2 * $ada_stack ** 2}] [concat \
+        [levels mla $ada_stack $load_unit DA DA LA VDD] \
+        [levels mlb $ada_stack $load_unit OUTA DA LB VDD]] $load_unit] {
+    lappend rows p $line
+}
+
 # n mirror of I_w and its return to VE
-foreach line [matched n 1 8 [list \
-        [list nwu 2 [list nwu {*}$mirror_unit 1 NW NW MNW_M]] \
-        [list nwl 2 [list nwl {*}$mirror_unit 1 MNW_M NW VSS]] \
-        [list neu 2 [list neu {*}$mirror_unit 1 VE NW MNE_M]] \
-        [list nel 2 [list nel {*}$mirror_unit 1 MNE_M NW VSS]]] $mirror_unit] {
+foreach line [matched n {*}$return_grid [concat \
+        [levels nw $mirror_stack $mirror_unit NW NW MNW_M VSS] \
+        [levels ne $mirror_stack $mirror_unit VE NW MNE_M VSS]] $mirror_unit] {
     lappend rows n $line
 }
 
@@ -417,20 +459,24 @@ set w_cells {}
 for {set index 0} {$index < $w_count / $w_fingers} {incr index} {
     lappend w_cells [list mw$index {*}$w_unit $w_fingers DC VE VK]
 }
-lappend rows n [concat [lrange $w_cells 0 1] [list [list mc {*}$w_unit 1 DW TOP DC]]]
+lappend rows n [concat [lrange $w_cells 0 1] [list [list mc {*}$w_unit 1 DW VC DC]]]
 if {[llength $w_cells] > 2} {
     lappend rows n [lrange $w_cells 2 end]
 }
 
-# ADA input pair, the small device at the centre
-foreach line [matched n {*}$pair_grid [list \
-        [list ma 1 [list ma {*}$pair_small 1 DA FB TAIL]] \
-        [list mb $pair_count [list mb {*}$pair_unit 1 OUTA V1 TAIL]]] $pair_unit] {
+# ADA input pair, the small stack at the centre
+foreach line [matched n {*}$pair_grid [concat \
+        [levels ma $ada_stack $pair_small DA FB NS TAIL] \
+        [list [list mb $pair_count [list mb {*}$pair_unit 1 OUTA V1 TAIL]]]] $pair_unit] {
     lappend rows n $line
 }
 
 # ADA tail and output sink
-lappend rows n [concat [units mt 4 10 2 TAIL VBN VSS] [units mk 2 10 2 VC VBN VSS]]
+set tail {}
+for {set index 1} {$index <= $tail_count} {incr index} {
+    lappend tail {*}[stacked mt$index $ada_stack 10 2 TAIL VBN T$index VSS]
+}
+lappend rows n [concat $tail [units mk 2 10 2 VC VBN VSS]]
 
 # extractor a and b units
 foreach line [matched n {*}$extractor_grid [list \
@@ -441,11 +487,12 @@ foreach line [matched n {*}$extractor_grid [list \
     lappend rows n $line
 }
 
-# half I_Q diode and I_a sinks
-lappend rows n [concat \
-    [stacked qn 5 2 QN QN SN VSS] \
-    [stacked na 3 2 VE VBN SA VSS] \
-    [stacked qa 4 2 VE QN SQ VSS]]
+# half I_Q diode and I_a sinks, a row each
+foreach group [list \
+        [list qn 5 2 QN QN SN] [list na 3 2 VE VBN SA] [list qa 4 2 VE QN SQ]] {
+    lassign $group name w l drain gate middle
+    lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
+}
 
 # resistor strips, R_K at the centre of R_K' and a dummy at each end
 proc resistors {} {
