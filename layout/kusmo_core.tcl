@@ -1,15 +1,13 @@
 # kusmo_core layout
 
-# matched groups, unit size (w l in um, fingers) and count
-# A 40 um mirror unit is drawn as two 20 um fingers to keep every diffusion
-# within 15 um of a tap (LU.2, LU.3).
+# matched groups, unit size (w l in um) and count
 set extractor_unit {1 8}
 set extractor_b 9
 set extractor_a 2
 set extractor_grid {4 6}
-set mirror_unit {20 4 2}
-set mirror_grid {2 6}
-set return_grid {2 4}
+set mirror_unit {40 4}
+set mirror_grid {1 12}
+set return_grid {1 8}
 set pair_unit {10 1}
 set pair_count 50
 set pair_small {3.6 1.2}
@@ -37,7 +35,12 @@ set output build/layout/kusmo_core.gds
 set ports {VDD VSS VBP VBN IQ FB VC}
 
 # routing pitches (um)
+# Cells taller than tap_span get a tap column in every gap, which must then be
+# ladder_gap wide, because the rows' taps above and below reach only 15 um
+# (LU.2, LU.3).
 set gap 0.6
+set ladder_gap 1.6
+set tap_span 25
 set track_pitch 0.6
 set trunk_pitch 1.0
 set strip_pitch 1.6
@@ -168,8 +171,8 @@ proc levels {name size unit drain gate middle source} {
     set groups {}
     for {set level 0} {$level < $size} {incr level} {
         set group ${name}${level}_
-        lappend groups [list $group $size [list $group {*}[lrange [concat $unit 1] 0 2] \
-            [lindex $nets $level] $gate [lindex $nets $level+1]]]
+        lappend groups [list $group $size \
+            [list $group {*}$unit 1 [lindex $nets $level] $gate [lindex $nets $level+1]]]
     }
     return $groups
 }
@@ -250,9 +253,9 @@ proc centroid {rows columns groups dummy} {
 
 # slots of a group with a dummy at each end, one list a row
 proc matched {kind rows columns groups unit} {
-    lassign [concat $unit 1] w l fingers
+    lassign $unit w l
     set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
-    set dummy [list dummy $w $l $fingers $rail $rail $rail]
+    set dummy [list dummy $w $l 1 $rail $rail $rail]
     set result {}
     foreach line [centroid $rows $columns $groups $dummy] {
         set slots [list $dummy]
@@ -299,6 +302,18 @@ proc tap {kind y x1 x2} {
     lappend segments [list $net metal2 $y $x $x]
 }
 
+# tap column between two cells, joining the row's taps above and below
+proc rung {kind x y1 y2} {
+    if {$kind eq "p"} {
+        lassign {nsd nsc} diffusion contact
+    } else {
+        lassign {psd psc} diffusion contact
+    }
+    rect $diffusion [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+    rect locali [expr {$x - 0.165}] [expr {$y1 + 0.04}] [expr {$x + 0.165}] [expr {$y2 - 0.04}]
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.4}] [expr {$x + 0.085}] [expr {$y2 - 0.4}]
+}
+
 # horizontal tracks of one channel, from the top down
 proc tracks {nets top} {
     global track_pitch
@@ -334,19 +349,20 @@ proc connect {pins tracks} {
 
 # one row of MOS cells with its gate channel above and drain channel below
 proc row {kind slots} {
-    global cursor gap wells
+    global cursor gap ladder_gap tap_span wells
     set device [expr {$kind eq "p" ? "pfet_01v8" : "nfet_01v8_lvt"}]
     set gates {}
     set drains {}
-    set reach 0
+    set tallest 0
     foreach slot $slots {
         lassign $slot name w l fingers drain gate source
         if {$gate ni $gates} {lappend gates $gate}
         foreach net [list $drain $source] {
             if {$net ni $drains} {lappend drains $net}
         }
-        set reach [expr {max($reach, [lindex [shape $kind $w $l $fingers] 3])}]
+        set tallest [expr {max($tallest, $w)}]
     }
+    set spacing [expr {$tallest > $tap_span ? $ladder_gap : $gap}]
 
     # gate channel and upper tap
     lassign [tracks $gates $cursor] gate_tracks bottom
@@ -358,6 +374,7 @@ proc row {kind slots} {
     set low $top
     set up {}
     set down {}
+    set rungs {}
     foreach slot $slots {
         lassign $slot name w l fingers drain gate source
         lassign [shape $kind $w $l $fingers] pitch half contact reach_top reach_bottom shift
@@ -375,15 +392,21 @@ proc row {kind slots} {
                 [expr {$gate_y + $w / 2.0 + $contact}] $gate]
         }
         set low [expr {min($low, $gate_y - $reach_bottom)}]
-        set x [expr {$x + 2 * $half + $gap}]
+        set x [expr {$x + 2 * $half + $spacing}]
+        lappend rungs [expr {$x - $spacing / 2.0}]
     }
-    set right [expr {$x - $gap}]
+    set right [expr {$x - $spacing}]
 
     # lower tap and drain channel
     set lower [expr {$low - 0.555}]
     lassign [tracks $drains [expr {$lower - 0.35}]] drain_tracks bottom
     tap $kind $upper -1.2 [expr {$right + 0.4}]
     tap $kind $lower -1.2 [expr {$right + 0.4}]
+    if {$spacing > $gap} {
+        foreach x [lrange $rungs 0 end-1] {
+            rung $kind $x $lower $upper
+        }
+    }
     connect $up $gate_tracks
     connect $down $drain_tracks
     if {$kind eq "p"} {
