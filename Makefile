@@ -3,9 +3,10 @@
 CONFIG := signoff/kusmo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYEDA ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff layout characterise crossings level plots clean
+.PHONY: sim test unit signoff layout layout-plot characterise crossings level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -32,6 +33,10 @@ signoff:
 # core layout from its script, into build/layout (never committed)
 layout:
 	$(MAGIC) layout/kusmo_core.tcl < /dev/null
+
+# picture of the core layout for the documents, committed with its generator
+layout-plot: layout
+	$(PYEDA) doc/layout_plot.py
 
 # chord target S* for the trim procedure, from every slope code at typical
 characterise:
