@@ -20,10 +20,13 @@ set mim_unit {20 20}
 set mim_count 4
 set mim_columns 2
 
-# device w, drawn as cells of several fingers
+# device w, in rows of w_row units
+# Every unit keeps its own drain and source diffusion, as in the netlist.
+# Shared diffusions halve the drain junction of w, whose leakage moves V_1 by
+# about 3 mV at 125 C.
 set w_unit {10 1}
 set w_count 80
-set w_fingers 20
+set w_row 20
 
 # stacks of unit devices, as many in series as in parallel
 set bias_stack 4
@@ -479,12 +482,12 @@ foreach line [matched n {*}$return_grid [concat \
 
 # device w and its cascode
 set w_cells {}
-for {set index 0} {$index < $w_count / $w_fingers} {incr index} {
-    lappend w_cells [list mw$index {*}$w_unit $w_fingers DC VE VK]
+for {set index 0} {$index < $w_count} {incr index} {
+    lappend w_cells [list mw$index {*}$w_unit 1 DC VE VK]
 }
-lappend rows n [concat [lrange $w_cells 0 1] [list [list mc {*}$w_unit 1 DW VC DC]]]
-if {[llength $w_cells] > 2} {
-    lappend rows n [lrange $w_cells 2 end]
+lappend rows n [concat [lrange $w_cells 0 [expr {$w_row - 1}]] [list [list mc {*}$w_unit 1 DW VC DC]]]
+for {set first $w_row} {$first < $w_count} {incr first $w_row} {
+    lappend rows n [lrange $w_cells $first [expr {$first + $w_row - 1}]]
 }
 
 # ADA input pair, the small stack at the centre
