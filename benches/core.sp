@@ -61,7 +61,8 @@ rcw iwc 0 10k
 xrb rbd xdut.vbp rbs vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
 ebd rbd 0 xdut.xcore.top 0 1
 ebs rbs 0 xdut.xcore.xvtx_sb1 0 1
-xra vdd xdut.xcore.top ras 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xra rad xdut.xcore.top ras 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ead rad 0 xdut.xcore.xvtx_ad 0 1
 eas ras 0 xdut.xcore.xvtx_sf 0 1
 xrq rqd xdut.iq rqs vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 eqd rqd 0 xdut.xcore.xvtx_qn 0 1
@@ -73,7 +74,7 @@ epv rpv 0 xdut.xcore.xwip_mpv_m 0 1
 xrpn rpn xdut.xcore.xwip_dw vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 epn rpn 0 xdut.xcore.xwip_mpn_m 0 1
 xrin rid xdut.fb ris 0 sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
-eid rid 0 xdut.xcore.xada_da 0 1
+eid rid 0 xdut.xcore.xada_dac 0 1
 eis ris 0 xdut.xcore.xada_ns 0 1
 xrl rl xdut.xcore.xada_da vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 el rl 0 xdut.xcore.xada_lb 0 1

@@ -2,8 +2,11 @@
 .subckt kusmo_ptat VDD VSS VBP VBN
 
 * pmos mirror
+* The copy is cascoded by a low-threshold device on VBP, so I_P no longer
+* rises with the supply through its drain.
 xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2k VBN VBP P2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * weak-inversion pair, K = 8
 xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -485,15 +485,15 @@ set w_cells {}
 for {set index 0} {$index < $w_count} {incr index} {
     lappend w_cells [list mw$index {*}$w_unit 1 DC VE VK]
 }
-lappend rows n [concat [lrange $w_cells 0 [expr {$w_row - 1}]] [list [list mc {*}$w_unit 1 DW VC DC]]]
+lappend rows n [concat [lrange $w_cells 0 [expr {$w_row - 1}]] [list [list mc 40 1 1 DW VA DC]]]
 for {set first $w_row} {$first < $w_count} {incr first $w_row} {
     lappend rows n [lrange $w_cells $first [expr {$first + $w_row - 1}]]
 }
 
 # ADA input pair, the small stack at the centre
 foreach line [matched n {*}$pair_grid [concat \
-        [levels ma $ada_stack $pair_small DA FB NS TAIL] \
-        [list [list mb $pair_count [list mb {*}$pair_unit 1 OUTA V1 TAIL]]]] $pair_unit] {
+        [levels ma $ada_stack $pair_small DAC FB NS TAIL] \
+        [list [list mb $pair_count [list mb {*}$pair_unit 1 OAC V1 TAIL]]]] $pair_unit] {
     lappend rows n $line
 }
 
@@ -504,11 +504,14 @@ for {set index 1} {$index <= $tail_count} {incr index} {
 }
 lappend rows n [concat $tail [units mk 2 10 2 VC VBN VSS]]
 
+# ADA drain cascodes and the a device's cascode
+lappend rows n [list [list mca 10 1 1 DA TOP DAC] [list mcb 10 1 1 OUTA TOP OAC] [list mak 40 1 1 VDD TOP VA]]
+
 # extractor a and b units
 foreach line [matched n {*}$extractor_grid [list \
         [list bu $extractor_b [list bu {*}$extractor_unit 1 TOP TOP MID]] \
         [list bl $extractor_b [list bl {*}$extractor_unit 1 MID MID VSS]] \
-        [list au $extractor_a [list au {*}$extractor_unit 1 VDD TOP SF]] \
+        [list au $extractor_a [list au {*}$extractor_unit 1 VA TOP SF]] \
         [list al $extractor_a [list al {*}$extractor_unit 1 SF TOP VE]]] $extractor_unit] {
     lappend rows n $line
 }

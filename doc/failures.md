@@ -77,3 +77,27 @@ The crossing run at ff, 125 °C and 1.98 V with high resistance put the regulate
 ## Level code range at the extreme corners (open)
 
 The untrimmed output moves by +15 level codes at ff_hot and −18 at ss_cold_lowrc, and the mismatch spread at typical covers level codes 15 to 58. Together they exceed the 6-bit range, so sample 11 at ff_hot clamps at code 63 and is left 2.14 % off after trim (`signoff run signoff/kusmo.toml`, row `vout_trim_corners`). This is not fixed. The mend is less mismatch into V_1, from the squarer loop and the I_Q copies above all, and less corner spread of V_C. The row is listed in `signoff/pending`.
+
+## Stacked copies against a single diode moved the chord
+
+The extractor's bias sources were first made larger as copies of another length (l=4 against the l=2 diode), and then as series stacks of the unit against a single-unit diode in the beta multiplier. Each version changed the copy ratio over temperature and moved the 27 °C to 125 °C chord by up to 11 mV, about 20 slope steps, and a 4x4 stack of the bias sources raised the curvature box at tt from 0.93 mV to 2.03 mV. Every copy now keeps the diode's unit geometry, the stacks stay, and the I_a mix was scanned again for the curvature (1.04 mV at tt).
+
+## The cascode of w on V_C closed a second loop
+
+With the cascode's gate on V_C, the cascode stayed saturated at 1.62 V, but a change of V_C reached V_1 through the drain of w and the ADA's own gain, a positive loop beside the main one. The `ada_pm` bench, which opens only the loop at FB, then read a low-frequency phase of 180° and refused to give a margin. The gate now comes from AD, the source of a wide cascode on the a device, which follows the extractor's top node and no node of the loop.
+
+## V_C followed the supply through drains on VDD
+
+After the cascode of w was fixed, V_C still moved 5.5 mV from 1.62 V to 1.98 V at tt (0.63 % at VREF). A node-by-node sweep showed three paths: the beta multiplier's copy to VBN had its drain on the supply, the a device's drain sat on VDD (V_GS,a fell 0.8 mV through DIBL), and the drains of the ADA's input pair followed the supply through the load mirror (1.9 mV of offset). A low-threshold cascode on the PTAT copy, a cascode on the a device and drain cascodes on both sides of the ADA pair took the untrimmed change at 27 °C to 0.118 % at tt, 0.144 % at ss_cold and 0.097 % at ff_hot (`signoff sim signoff/kusmo.toml supply`).
+
+## The level-string leg read the slope current with the wrong sign
+
+The core bench's level-string leg subtracted the slope string's net current where it adds to V_C, so the leg read 0.03 µA at 125 °C and failed the branch row. The level string carries 0.68 µA to 0.70 µA over temperature at tt, and the sign is corrected.
+
+## Shared diffusions halved the junction of w
+
+The first layout drew device w as cells of 20 fingers with shared diffusions. The extracted drain junction was about half of the netlist's, and its leakage moved V_1 by −3.4 mV at 125 °C, which took the TC at tt from 41.8 ppm/°C to 68.4 ppm/°C. Every unit of w now has its own drain and source diffusion.
+
+## Squarer cascodes moved the temperature shape of VBD and I_F
+
+The short l=0.25 copies of I_D carried a current boost from their higher drain voltage that grew with temperature. Exact cascoded copies lost it, so the VBD current fell ×0.85 from 27 °C to 125 °C instead of ×0.916 and I_F drifted 6 %. VBD and I_F are now mixes of I_D and I_P refitted over −40 °C to 125 °C, and the fraction of I_P is a series stack of five 10/2 units, because a narrow copy (w=2.26) falls in another model bin and gave 0.33 µA instead of 0.2 µA.
