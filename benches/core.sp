@@ -62,7 +62,7 @@ xrb rbd xdut.vbp rbs vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.
 ebd rbd 0 xdut.xcore.top 0 1
 ebs rbs 0 xdut.xcore.xvtx_sb1 0 1
 xra rad xdut.xcore.top ras 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ead rad 0 xdut.xcore.xvtx_ad 0 1
+ead rad 0 xdut.xcore.va 0 1
 eas ras 0 xdut.xcore.xvtx_sf 0 1
 xrq rqd xdut.iq rqs vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 eqd rqd 0 xdut.xcore.xvtx_qn 0 1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Mismatch shares of the untrimmed output"""
 
+import math
 import os
 import re
 import subprocess
@@ -104,9 +105,12 @@ def parse_reading(text, name):
     if len(found) != 1:
         raise ShareError(f"{name}: {len(found)} readings in the log")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise ShareError(f"{name}: not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise ShareError(f"{name}: not finite: {found[0]!r}")
+    return value
 
 
 def run(folder, header, netlist_text, label):

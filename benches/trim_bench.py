@@ -110,18 +110,25 @@ class Ngspice:
 class Part:
     """The simulated reference, read like a part on a tester."""
 
-    def __init__(self, spice):
+    def __init__(self, spice, vdd):
         self.spice = spice
+        self.vdd = vdd
         self.codes = None
         self.readings = 0
 
+    def drive(self, level, slope, vdd):
+        # Alter the sources in place: a reset after alterparam re-reads the
+        # whole kit and took most of the bench's time.
+        bits = {name: (level >> (5 - index)) & 1 for index, name in enumerate(LEVEL_BITS)}
+        bits.update({name: (slope >> (3 - index)) & 1 for index, name in enumerate(SLOPE_BITS)})
+        lines = [f"alter vdd dc={vdd}"]
+        lines += [f"alter v{name} dc={vdd * value}" for name, value in bits.items()]
+        self.spice.command("\n".join(lines))
+        self.codes, self.vdd = (level, slope), vdd
+
     def set_codes(self, level, slope):
-        if (level, slope) == self.codes:
-            return
-        bits = {f"b{name}": (level >> (5 - index)) & 1 for index, name in enumerate(LEVEL_BITS)}
-        bits.update({f"b{name}": (slope >> (3 - index)) & 1 for index, name in enumerate(SLOPE_BITS)})
-        self.spice.command("\n".join(f"alterparam {key}={value}" for key, value in bits.items()) + "\nreset")
-        self.codes = (level, slope)
+        if (level, slope) != self.codes:
+            self.drive(level, slope, self.vdd)
 
     def read(self, level, slope, temp):
         # Sweep from 27 C so that every point starts from the last one; a lone
@@ -140,8 +147,7 @@ class Part:
 
     def at_supply(self, level, slope, vdd):
         """Read at 27 C with the supply at `vdd`, the code pins following it."""
-        self.spice.command(f"alterparam vdd={vdd}\nreset")
-        self.codes = (level, slope)
+        self.drive(level, slope, vdd)
         return self.read(level, slope, procedure.T_ROOM)
 
     def half_sweep(self, start, stop, step):
@@ -172,16 +178,16 @@ def main():
     args = parser.parse_args()
 
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not header or not netlist or not folder:
-        raise SystemExit("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not header or not netlist or not folder or not vdd:
+        raise SystemExit("error: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist))
 
     spice = Ngspice(deck, folder)
     try:
-        part = Part(spice)
+        part = Part(spice, float(vdd))
         if args.characterise:
             print("characterising every slope code at level 32", file=sys.stderr)
             curves = []

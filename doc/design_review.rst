@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. The first cut as built was then reviewed with cases that the project had not run (DR10 to DR19), and the revised plan once more (DR20 to DR24). Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,80 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R4
      - At ss, −40 °C and 1.62 V the cascode on device w has about 1 mV across it and sits in triode, so the supply reaches the drain of w. In an AC deck written for the review, V_1 rejects 35 dB at 1 kHz there against 62 dB at tt.
      - Minor
-     - Not fixed. The cell's comment says so, and the rejection at VREF still meets its limit (40.9 dB at ss_cold).
-     - The ``psrr`` row at every corner.
+     - Fixed with DR12. The cascode's gate comes from AD, the source of the a device's cascode, and w keeps 0.12 V to 0.23 V across it at every corner.
+     - The ``psrr`` row at every corner and the own row ``psrr_supply_ends``.
+   * - DR10
+     - Over 40 mismatch draws at typical the untrimmed output spreads with a sigma of 2.5 % (12.9 level steps), so parts clamp the level code at typical and 7 % to 10 % of parts fail at the extreme corners.
+     - Misses vout_trim
+     - Each group's share was measured by turning its mismatch off (``make mismatch``), and area went where it paid: 4x4 stacks for the extractor's bias, 2x2 stacks of 40/4 for the I_w mirror, a stacked narrow side and loads in the ADA, a 600 µm wide buffer pair, and a larger squarer loop with cascoded copies. The sigma fell from 2.0 % to the figure in ``doc/mismatch.md``, above the 0.6 % aim, with the beta multiplier's mirror and the squarer's I_P copies as the largest shares left. Not fixed.
+     - ``vout_trim``, own rows ``vout_trim_corners``, ``codes_inside`` and ``codes_inside_corners``, and the share table. The open rows are in ``signoff/pending``.
+   * - DR11
+     - ss_cold needs slope code 13.5 and ss_cold_lowrc 4.9 without mismatch, so a quarter of ss_cold parts clamp at 15.
+     - Misses tc for some parts
+     - The slope step was lengthened by 1.5 times (6.3 kΩ a step), which brings typical to code 9. The corners now differ with the transistors rather than the resistors (ff_hot 4, ss_cold and ss_cold_lowrc above 15), so the spread is not fixed. The TC after trim stays under 80 ppm/°C at every corner even where the code clamps.
+     - ``tc`` at every corner and the own rows ``codes_inside_corners`` and ``vout_trim_corners``, open in ``signoff/pending``.
+   * - DR12
+     - The cascode of w takes its gate from the extractor's top node and sits in triode below about 1.78 V at tt, so the trimmed output moves 0.43 % over the supply range.
+     - Misses vout_trim at the other supply
+     - The cascode is 40/1 with its gate on AD, two V_GS below the top node, so w keeps 0.12 V (ss_cold) to 0.23 V (ff_hot) across it. A gate on V_C was tried first and closed a second loop around the ADA (``doc/failures.md``).
+     - Own rows ``supply_trimmed`` (trim bench, both supply ends at 27 °C after trim, every corner), ``psrr_supply_ends`` and ``w_drain_margin``.
+   * - DR13
+     - The PTAT cascode-bias leg carries 0.406 µA at ss_cold and is not probed.
+     - Breaks the branch rule
+     - The leg is a full 10/2 copy of I_P, and every leg between the rails is probed, the level string's included (its sign was corrected).
+     - Own row ``least_branch_range`` with 22 legs.
+   * - DR14
+     - The slope tree's code-8 path is 1.58 MΩ at ss_cold because its nfet halves conduct in subthreshold at V_C.
+     - Moves the FB pole, ada_pm
+     - The nfet halves are nfet_01v8_lvt, 10 µm wide, and the path is 28 kΩ at ss_cold. The comment is corrected.
+     - Own row ``ada_pm_mismatch`` (12 mismatch samples at ss_cold_lowrc) and ``ada_pm``.
+   * - DR15
+     - The sq bench opens the follower's loop on its own copy of the follower.
+     - follower_pm can pass a wrong circuit
+     - The follower is the leaf block kusmo_rf, which kusmo_sq instantiates with its loop-break ports tied and the bench wraps.
+     - Own row ``follower_pm`` on the product's block.
+   * - DR16
+     - A 1 µs supply step of 0.36 V moves VREF by up to 77 mV for about 2 µs.
+     - Observation
+     - No change in this version. The datasheet is not written yet.
+     - Not covered yet.
+   * - DR17
+     - With slow ramps at 125 °C the start-up kick is nearly off and the loop starts on its own gain.
+     - Observation
+     - Start-up is shown for 1 µs (own row ``startup_fast`` at ss_cold and ff_hot), 10 µs (``startup``) and 10 ms ramps and after a 20 µs dip to 0 V (``make power``, outside CI, figures in the README).
+     - Own row ``startup_fast`` and the ``power`` runs.
+   * - DR18
+     - Output noise of about 67 µV rms from 0.1 Hz to 10 Hz at tt.
+     - Observation
+     - No change. The datasheet is not written yet.
+     - Not covered yet.
+   * - DR19
+     - Every trimmed curve rises about 0.9 mV from 105 °C to 125 °C.
+     - Observation
+     - Not investigated in this version.
+     - Open, listed in ``signoff/pending``.
+   * - DR20
+     - With 1.5 steps of slope sigma, the corners still need codes from −1.1 to 19.5.
+     - Parts clamp
+     - The step grew 1.5 times. The corner spread is now set by the transistors and remains wider than 4 steps. Not fixed.
+     - ``codes_inside_corners`` and ``vout_trim_corners``, open.
+   * - DR21
+     - At its chosen slope code ss_cold_lowrc sits 18 level steps low, and 18 + 4 × 3.75 steps passes the 32 steps below code 32.
+     - Parts clamp
+     - Not fixed. The corners now need level codes from 14 to 55 without mismatch, and the mismatch sigma is above 3 steps.
+     - ``codes_inside`` and ``codes_inside_corners``, open.
+   * - DR22
+     - V_C moves 3.7 mV from 1.62 V to 1.98 V while VBN moves 0.35 mV.
+     - New supply row fails
+     - A node-by-node sweep found three paths, all drains on VDD: the PTAT copy to VBN, the a device and the ADA's input pair. Each is cascoded, and the trimmed output now moves 0.10 % to 0.15 % over the supply at 27 °C.
+     - Own row ``supply_trimmed`` at every corner.
+   * - DR23
+     - At sizes for its share, the ADA's wide side loads the Miller node and the margin falls to 36.6° at ss_cold_lowrc.
+     - ada_pm
+     - Both drains of the pair are cascoded from the extractor's top node, which also cut a supply path (DR22). The margin is 76° or more at every corner.
+     - ``ada_pm`` and own row ``ada_pm_mismatch``.
+   * - DR24
+     - The kit's Magic generator draws at most 30 µm of MIM a side and only warns.
+     - LVS
+     - Every MIM capacitor of the core is four 20 µm units, in the schematic and the layout, and the script stops on any generator message.
+     - The core's LVS and ``tc_extracted`` in ``signoff/kusmo_core.toml``.

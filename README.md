@@ -114,9 +114,11 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and th
 | Command | What it does |
 |---|---|
 | `make sim` | power-up and trim of the whole reference at typical, printing VREF, TC and both codes |
-| `make test` | unit tests, then the whole `signoff run signoff/kusmo.toml`, then the open items of `signoff/pending` |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 | `make characterise` | sweeps every slope code at typical and prints the chord target for `trim/procedure.py` |
 | `make crossings` | every bench once at the crossing corners, outside the sign-off |
+| `make mismatch` | each group's share of the untrimmed output's mismatch sigma, 30 samples at typical on the schematic |
+| `make power` | power-up from a 10 ms ramp at ss_cold and ff_hot, and recovery from a 20 µs dip to 0 V at tt and ss_cold |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 | `make layout` | draws the core into `build/layout/kusmo_core.gds` |
@@ -134,7 +136,7 @@ CI runs `.ci/run`, which installs what it needs, draws the core and runs `make t
 | `layout/` | the Magic script that draws the core |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the stored test case and the planted faults |
-| `doc/` | the design review table, the design failures met on the way and the core layout picture |
+| `doc/` | the design review table, the design failures met on the way, the mismatch shares, the attempts at missed rows and the core layout picture |
 
 ## Departures from the plan
 
