@@ -1,6 +1,6 @@
 # KUSMO
 
-KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws 28.6 µA at typical.
+KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives a 10 pF load and draws 27.0 µA at typical.
 
 A beta multiplier sets a PTAT current I_P. A threshold extractor of nfet_01v8_lvt devices with a 9:1 ratio gives V_E, a threshold voltage with its linear drift, and a weak-inversion device w gives V_GS,w below it. The core forms V_1 = 3·V_E − 2·V_GS,w. An asymmetric differential amplifier (ADA) follows V_1 with an offset set by unequal current densities in its input pair. A PTAT-squared current I_Q from a translinear squarer enters one side of the pair, so the offset carries both the rest of the PTAT term and a concave term against the curvature of V_1. A share of I_Q also biases the extractor, which takes most of the curvature out of V_1 before the ADA. The slope string sets the feedback of the ADA, the level string divides its output V_C down to 0.5 V, and a two-stage PMOS-input buffer drives VREF.
 
@@ -35,52 +35,57 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusmo.toml` of the circuits at commit ab0cd63 (25 December 2026, the clean-clone run of `.ci/run`), on the schematics with estimated wire loads (no layout is drawn yet). The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ff_hot and ss_cold_lowrc.
+The figures below come from one `signoff run signoff/kusmo.toml` at commit a2b7711 (25 December 2026), with the core extracted from its layout and every other block as its schematic. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The core bench's rows gave no value in that run (a replica read a node by a wrong name) and come from `signoff sim signoff/kusmo.toml core` at commit 50b5927, which fixed only that name. The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ss_cold, ff_hot and ss_cold_lowrc.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 11.6 | 13.6 | 16.3 | 18.1 |
-| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.064 | 0.074 | 0.036 | 0.024 |
-| Codes chosen by the trim (level, slope) | | 32, 9 | 19, 14 | 47, 6 | 14, 5 |
-| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.4998 | 0.5121 | 0.4846 | 0.5178 |
-| Start-up, within 1 % after the ramp ends (µs) | at most 50 | 6.5 | 9.7 | 2.5 | 7.1 |
-| Supply current (µA) | at most 30 at tt | 28.6 | 22.4 | 38.5 | 30.6 |
-| PSRR at 1 kHz (dB) | at least 30 | 48.3 | 40.6 | 43.0 | 42.8 |
-| Buffer phase margin into 10 pF (°) | at least 50 | 72.7 | 74.6 | 68.7 | 69.8 |
-| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 91.9 | 77.9 | 104.1 | 62.5 |
+| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 21.1 | 18.1 | 19.8 | 37.5 |
+| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.033 | 0.008 | 0.032 | 0.003 |
+| Codes chosen by the trim (level, slope) | | 35, 9 | 15, 15 | 55, 4 | 14, 15 |
+| Trimmed output, change from 1.62 V to 1.98 V at 27 °C (%) | at most 0.15 | 0.106 | 0.111 | 0.103 | 0.151 |
+| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.4974 | 0.5128 | 0.4729 | 0.5164 |
+| Start-up, within 1 % after a 10 µs ramp ends (µs) | at most 50 | 18.1 | 29.3 | 3.5 | 18.9 |
+| Start-up, within 1 % after a 1 µs ramp ends (µs) | at most 50 | | 30.4 | 9.5 | |
+| Supply current (µA) | at most 30 at tt | 27.0 | 21.6 | 35.9 | 29.3 |
+| PSRR at 1 kHz at the corner's supply, 1.62 V and 1.98 V (dB) | at least 30 | 57.6, 47.0, 58.5 | 45.8, 45.8, 56.8 | 61.4, 58.8, 61.4 | 46.0, 46.0, 58.0 |
+| Buffer phase margin into 10 pF (°) | at least 50 | 73.1 | 82.7 | 65.6 | 73.3 |
+| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 68.3 | 68.5 | 73.2 | 63.9 |
 | Model against transistors (mV) | at most 1 | open | open | open | open |
 
-The 30 mismatch samples at typical give a TC after trim of 11.3 ppm/°C to 27.4 ppm/°C and a trimmed error of at most 0.100 %. Their level codes run from 15 to 58 and their slope codes from 5 to 13, so every sample stays inside both code ranges.
+The 30 mismatch samples at typical give a TC after trim of 12.5 ppm/°C to 35.2 ppm/°C and a trimmed error of at most 0.092 %. Their level codes run from 16 to 50 and their slope codes from 7 to 12, so every sample keeps at least 3 codes from an end of both ranges.
 
-At the two corners where the untrimmed output is furthest from typical, 12 mismatch samples each were trimmed as well. At ss_cold_lowrc the error stays at or below 0.103 % (level codes 0 to 38, slope codes 1 to 7). At ff_hot one sample needs a level code above 63, clamps there and is left 2.14 % off after trim, so this row is open (see `signoff/pending` and the design review table, R2). The TC after trim of these samples runs from 9.2 ppm/°C to 27.7 ppm/°C.
+At the extreme corners the codes run out. Both slow corners need the slope code at or beyond 15, at nominal and in most samples, and at ff_hot samples 4 and 9 clamp the level code at 63, which leaves sample 9 0.835 % off after trim. The TC after trim of the corner samples stays between 10.8 ppm/°C and 78.8 ppm/°C (ss_cold_lowrc sample 2). These rows are open (`signoff/pending`), with their causes in the design review table (DR10, DR11, DR20, DR21).
 
-The project's own rows, from the same run:
+The untrimmed output's mismatch sigma and each group's share are in `doc/mismatch.md`. The last measured version gives 6.86 mV (1.37 %) over 16 samples at typical, against the 0.6 % that the level range needs.
+
+The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| Trimmed output at 27 °C over 12 mismatch samples (%) | at most 0.3 at ff_hot and ss_cold_lowrc | | | 2.14 | 0.103 |
-| Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.59 | 0.32 | 0.90 | 0.30 |
-| Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 0.93 | 1.05 | 0.79 | 1.12 |
-| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.79 | 0.53 | 1.02 | 0.72 |
-| Least branch current over −40 °C to 125 °C (µA) | at least 0.5 | 0.62 | 0.53 | 0.73 | 0.72 |
-| Regulated follower phase margin (°) | at least 50 | 79.0 | 81.8 | 74.5 | 79.6 |
-| I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.73 | 1.49 | 1.47 | 1.06 |
-| Every code pin open, output change (%) | at most 0.1 | < 1e-6 | < 1e-6 | < 1e-6 | < 1e-6 |
-| Every code pin open, supply current change (µA) | at most 1 | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
+| Drain-source voltage of device w (V) | at least 0.15 at ff_hot | 0.16 | 0.12 | 0.23 | 0.13 |
+| Curvature box of VREF at nominal codes (mV) | at most 1.0 at tt | 1.045 | 1.42 | 1.17 | 2.55 |
+| Least branch current at the corner's temperature (µA) | at least 0.5 at ss_cold | 0.78 | 0.52 | 0.91 | 0.72 |
+| Least branch current over −40 °C to 125 °C, every leg (µA) | at least 0.5 | 0.60 | 0.52 | 0.71 | 0.72 |
+| Regulated follower phase margin (°) | at least 50 | 79.1 | 82.0 | 74.7 | 80.1 |
+| I_Q against I_P², largest deviation (%) | at most 5 at tt | 0.42 | | | |
+| ADA phase margin over 12 mismatch samples (°) | at least 50 at ss_cold_lowrc | | | | 53.8 |
+| Buffer offset sigma over 30 samples (mV) | at most 0.75 at tt | 0.572 | | | |
+| Every code pin open, output change (%) | at most 0.1 | < 2e-6 | < 2e-6 | < 2e-6 | < 2e-6 |
+| Every code pin open, supply current change (µA) | at most 1 | < 3e-6 | < 3e-6 | < 3e-6 | < 3e-6 |
 
-The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row (85 µs at ff_hot).
+The curvature row is missed by 0.045 mV at typical and stays open. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
+
+The slow-ramp and supply-dip runs (`make power`) and the crossing runs (`make crossings`) were not run on this version. The plots below and the crossing table come from commit ab0cd63, an earlier version of the circuit.
 
 ![Trimmed output against temperature](doc/vref_temperature.png)
 
 ![Power-up](doc/startup.png)
 
-During the supply ramp VREF overshoots while the start-up kick and the buffer catch up, with its highest point between 0.56 V (ff_hot) and 0.76 V (ss_cold_lowrc), then falls back and settles. The plots are made by `doc/plots.py` from the sign-off run (`make plots`).
-
-The whole of `.ci/run`, nearly all of it the sign-off run, took 8 minutes 42 seconds of wall time on 8 cores, and between 8 minutes 27 seconds and 9 minutes 17 seconds in two later clean-clone runs, which gave the same figures. Most of that goes to the 54 trim runs with mismatch.
+The plots are made by `doc/plots.py` from a sign-off run (`make plots`).
 
 ### Crossings
 
-`make crossings` runs every bench once at two more crossings, outside the sign-off. The figures below come from that run on the circuits at commit ab0cd63, with the `sq` bench run again after its copy of the follower was corrected. The crossings are fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc). The third crossing, slow transistors with low resistance, is a corner of the sign-off itself (above). The table gives the figures at these crossings that lie beyond a limit or a rule, or that a row judges only at typical.
+`make crossings` runs every bench once at two more crossings, outside the sign-off. The figures below come from that run at commit ab0cd63. The crossings are fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc).
 
 | Item | ff_hot_low | ff_hot_highrc | Status |
 |---|---|---|---|
@@ -101,7 +106,7 @@ Matched groups are common-centroid arrays with a dummy at each end of every row:
 |---|---|---|---|
 | TC after trim, core extracted (ppm/°C, at most 80) | 41.8 | 42.4 | 46.4 |
 
-The core measures 115 µm × 418 µm (48,230 µm²). DRC is clean in KLayout and in Magic, and LVS matches.
+The core measures 117 µm × 495 µm (58,110 µm²). DRC is clean in KLayout and in Magic, and LVS matches.
 
 ![Core layout](doc/kusmo_core_layout.png)
 
