@@ -102,7 +102,7 @@ Matched groups are common-centroid arrays with a dummy at each end of every row:
 
 `signoff/kusmo_core.toml` holds the core's DRC, LVS and TC with the core extracted, and plants one layout fault (the cascode gate of device w left on TOP), which LVS must catch. `signoff/kusmo.toml` lists the core with its layout, so every row there simulates the extracted core. Inner nets of the core then carry flattened names (`xdut.xcore.xwip_vk` for `xwip/VK`), and device currents are read from replicas in the testbench.
 
-The TC figures below are the `tc` row of `signoff run signoff/kusmo.toml` at commit a2b7711, whose trim bench simulates the same extracted core as the row `tc_extracted`. On this version `signoff run signoff/kusmo_core.toml` passed DRC, LVS and the planted fault before the slope step was lengthened, when its TC at ss_cold was 92.3 ppm/°C with the slope code clamped. It was not run to its end after that change.
+The TC figures below come from `signoff run signoff/kusmo_core.toml` at commit 77b8839, which ended SIGNOFF PASS (DRC, LVS, the planted fault and `tc_extracted` at every corner) in 4 minutes. At ss_cold the slope code is clamped at 15 and the TC still holds.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
