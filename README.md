@@ -83,6 +83,8 @@ The slow-ramp and supply-dip runs (`make power`) and the crossing runs (`make cr
 
 The plots are made by `doc/plots.py` from a sign-off run (`make plots`).
 
+The full `signoff run signoff/kusmo.toml` at commit a2b7711 took 60 minutes while other simulations shared the machine. A clean-clone run of `.ci/run` at commit 50b5927 was stopped after 12 minutes, with 24 of its 70 trim runs started, so the CI time of this version is not measured. Each trim run takes about 4 minutes, so the whole of `.ci/run` is expected to take about 40 minutes on 8 cores, over the 30-minute aim of the specification.
+
 ### Crossings
 
 `make crossings` runs every bench once at two more crossings, outside the sign-off. The figures below come from that run at commit ab0cd63. The crossings are fast transistors at 125 °C with the lowest supply (ff_hot_low), and fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc).
