@@ -75,7 +75,14 @@ The project's own rows:
 
 The curvature row is missed by 0.045 mV at typical and stays open. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
 
-The slow-ramp and supply-dip runs (`make power`) and the crossing runs (`make crossings`) were not run on this version. The plots below and the crossing table come from commit ab0cd63, an earlier version of the circuit.
+`make power` at commit 8575ee1 gives the start-up from a 10 ms ramp and the recovery from a 20 µs dip to 0 V, outside the sign-off:
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 ms ramp, within 1 % after the ramp ends (µs) | | 0 (settled during the ramp, 0.5128 V) | 0 (settled during the ramp, 0.4729 V) |
+| 20 µs dip to 0 V, within 1 % after the supply returns (µs) | 19.4 | 30.0 | |
+
+The crossing runs (`make crossings`) were not run on this version. The plots below and the crossing table come from commit ab0cd63, an earlier version of the circuit.
 
 ![Trimmed output against temperature](doc/vref_temperature.png)
 
