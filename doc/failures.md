@@ -101,3 +101,11 @@ The first layout drew device w as cells of 20 fingers with shared diffusions. Th
 ## Squarer cascodes moved the temperature shape of VBD and I_F
 
 The short l=0.25 copies of I_D carried a current boost from their higher drain voltage that grew with temperature. Exact cascoded copies lost it, so the VBD current fell ×0.85 from 27 °C to 125 °C instead of ×0.916 and I_F drifted 6 %. VBD and I_F are now mixes of I_D and I_P refitted over −40 °C to 125 °C, and the fraction of I_P is a series stack of five 10/2 units, because a narrow copy (w=2.26) falls in another model bin and gave 0.33 µA instead of 0.2 µA.
+
+## A replica read a node that the extracted core does not have
+
+The core bench holds replica devices at the voltages of the drawn ones. The replica of the a device read `xdut.xcore.xvtx_ad`, but that node is a port of the extractor and carries the core's own name VA in the flat netlist. ngspice made a new floating node of it, the operating point failed, and the core bench gave no value in the full sign-off run at commit a2b7711. The replica now reads `xdut.xcore.va`.
+
+## The trim bench spent most of its time re-reading the kit
+
+Each code change and each supply change was an `alterparam` followed by `reset`, which re-reads the whole kit, and a trim run took several minutes. The bench now alters the code and supply sources in place, with identical figures at tt and ss_cold. A trim run still takes about 4 minutes with the larger circuit, so the sign-off with its 70 trim runs is longer than the 30-minute aim.
