@@ -50,6 +50,7 @@ mismatch:
 power:
 	signoff sim benches/power.toml startup_slow --corner ss_cold,ff_hot --samples 0
 	signoff sim benches/power.toml dip --corner tt,ss_cold --samples 0
+	signoff sim benches/power.toml supply --corner tt,ss_cold,ff_hot,ss_cold_lowrc --samples 0
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:

@@ -134,7 +134,7 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and th
 | `make characterise` | sweeps every slope code at typical and prints the chord target for `trim/procedure.py` |
 | `make crossings` | every bench once at the crossing corners, outside the sign-off |
 | `make mismatch` | each group's share of the untrimmed output's mismatch sigma, 30 samples at typical on the schematic |
-| `make power` | power-up from a 10 ms ramp at ss_cold and ff_hot, and recovery from a 20 µs dip to 0 V at tt and ss_cold |
+| `make power` | power-up from a 10 ms ramp at ss_cold and ff_hot, and recovery from a 20 µs dip to 0 V at tt and ss_cold, and the untrimmed output against the supply |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 | `make layout` | draws the core into `build/layout/kusmo_core.gds` |
