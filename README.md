@@ -73,7 +73,7 @@ The project's own rows:
 | Every code pin open, output change (%) | at most 0.1 | < 2e-6 | < 2e-6 | < 2e-6 | < 2e-6 |
 | Every code pin open, supply current change (µA) | at most 1 | < 3e-6 | < 3e-6 | < 3e-6 | < 3e-6 |
 
-The curvature row is missed by 0.045 mV at typical and stays open. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
+On another mismatch draw (`--seed 7`, `signoff sim signoff/kusmo.toml buf_offset --corner tt --samples 30` and `ada_pm --corner ss_cold_lowrc --samples 12` at commit 7486269) the buffer's offset sigma is 0.544 mV and the ADA's least margin 56.4°, with a sigma of 4.0°, so four sigma below its mean falls under 50° and is listed as open. The trim rows were not run on another draw. The curvature row is missed by 0.045 mV at typical and stays open. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
 
 `make power` at commit 8575ee1 gives the start-up from a 10 ms ramp and the recovery from a 20 µs dip to 0 V, outside the sign-off:
 
