@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYEDA ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff layout layout-plot characterise crossings mismatch power level plots clean
+.PHONY: sim test unit signoff layout layout-plot characterise crossings mismatch power drift level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -51,6 +51,11 @@ power:
 	signoff sim benches/power.toml startup_slow --corner ss_cold,ff_hot --samples 0
 	signoff sim benches/power.toml dip --corner tt,ss_cold --samples 0
 	signoff sim benches/power.toml supply --corner tt,ss_cold,ff_hot,ss_cold_lowrc --samples 0
+
+# TC after trim of every mismatch sample, at typical and the extreme corners
+drift:
+	signoff sim benches/drift.toml trim_drift --corner tt --samples 30
+	signoff sim benches/drift.toml trim_drift --corner ss_cold,ff_hot,ss_cold_lowrc --samples 12
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:

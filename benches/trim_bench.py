@@ -2,7 +2,6 @@
 """Trim testbench"""
 
 import argparse
-import math
 import os
 import queue
 import subprocess
@@ -115,6 +114,7 @@ class Part:
         self.vdd = vdd
         self.codes = None
         self.readings = 0
+        self.taken = {}
 
     def drive(self, level, slope, vdd):
         # Alter the sources in place: a reset after alterparam re-reads the
@@ -131,19 +131,17 @@ class Part:
             self.drive(level, slope, self.vdd)
 
     def read(self, level, slope, temp):
-        # Sweep from 27 C so that every point starts from the last one; a lone
-        # operating point at 125 C can land in the zero-current state.
-        self.set_codes(level, slope)
-        self.readings += 1
-        span = temp - procedure.T_ROOM
-        if span == 0:
-            text = f"dc temp {temp} {temp} 1\nlet reading = v(vref)\n"
-        else:
-            steps = math.ceil(abs(span) / 35.0)
-            text = (f"dc temp {procedure.T_ROOM} {temp} {span / steps}\n"
-                    f"let reading = v(vref)[{steps}]\n")
-        text += "echo \"reading = $&reading\""
-        return self.spice.value(text, "reading")
+        # Every point of a temperature sweep here restarts from gmin stepping
+        # (the kit's devices defeat ngspice's continuation), so a lone point
+        # at the reading's temperature costs a third of a sweep to it and
+        # lands on the same solution. A repeated reading is taken once.
+        key = (level, slope, temp, self.vdd)
+        if key not in self.taken:
+            self.set_codes(level, slope)
+            text = f"dc temp {temp} {temp} 1\nlet reading = v(vref)\necho \"reading = $&reading\""
+            self.taken[key] = self.spice.value(text, "reading")
+            self.readings += 1
+        return self.taken[key]
 
     def at_supply(self, level, slope, vdd):
         """Read at 27 C with the supply at `vdd`, the code pins following it."""
@@ -164,7 +162,7 @@ class Part:
         return temps, volts
 
     def sweep(self, level, slope):
-        # sweep outward from 27 C in both directions, for the same reason as in read
+        # sweep outward from 27 C, so that continuation can help where it works
         self.set_codes(level, slope)
         cold_temps, cold_volts = self.half_sweep(25, SWEEP_START, -SWEEP_STEP)
         hot_temps, hot_volts = self.half_sweep(30, SWEEP_STOP, SWEEP_STEP)
@@ -175,6 +173,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--characterise", action="store_true",
                         help="sweep every slope code at level 32 and print the best-box chord S*")
+    parser.add_argument("--sweep-samples", action="store_true",
+                        help="sweep the trimmed output over temperature on mismatch samples too")
     args = parser.parse_args()
 
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -204,14 +204,18 @@ def main():
         print("trimming", file=sys.stderr)
         level, slope = procedure.run_trim(part.read)
         room = part.read(level, slope, procedure.T_ROOM)
-        temps, volts = part.sweep(level, slope)
-        tc = procedure.box_tc_ppm(temps, volts)
-        print(f"tc_ppm = {tc:.3f}")
         print(f"vout_err_pct = {abs(room / procedure.TARGET_V - 1) * 100:.4f}")
         print(f"level_code = {level}")
         print(f"slope_code = {slope}")
         print(f"code_margin = {min(level, procedure.LEVEL_MAX - level, slope, procedure.SLOPE_MAX - slope)}")
         print(f"vref_27_v = {room:.6f}")
+
+        # The drift rows are judged on the nominal part. A mismatch sample
+        # sweeps only when asked, because the sweep is most of a run's time.
+        if not os.environ.get("SIGNOFF_SEED") or args.sweep_samples:
+            print("sweeping the trimmed part over temperature", file=sys.stderr)
+            temps, volts = part.sweep(level, slope)
+            print(f"tc_ppm = {procedure.box_tc_ppm(temps, volts):.3f}")
 
         # move the trimmed part across the supply range at 27 C
         low = part.at_supply(level, slope, SUPPLY_LOW)

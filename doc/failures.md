@@ -109,3 +109,7 @@ The core bench holds replica devices at the voltages of the drawn ones. The repl
 ## The trim bench spent most of its time re-reading the kit
 
 Each code change and each supply change was an `alterparam` followed by `reset`, which re-reads the whole kit, and a trim run took several minutes. The bench now alters the code and supply sources in place, with identical figures at tt and ss_cold. A trim run still takes about 4 minutes with the larger circuit, so the sign-off with its 70 trim runs is longer than the 30-minute aim.
+
+## Every sweep point restarted from gmin stepping
+
+A trim run still took about 3 minutes after the kit was no longer re-read, because ngspice solved every point of a temperature or supply sweep of the whole reference from zero by dynamic gmin stepping (about 1,000 Newton iterations a point), even with steps of 1 nV. Small decks showed the cause. Newton iteration from the previous point fails once certain diode-connected devices sit inside a loop (the beta multiplier's cascode-bias diode w=1 l=4, the low-threshold cascodes of the squarer's output diode), and a shunt of 1 nS on each node, or any change of those devices, restores continuation. Neither is acceptable in the product, and source stepping lands the whole reference in a wrong state. So the trim bench now reads each point as a lone operating point at its temperature (the same solution, to the printed digit, at tt sample 1), takes a repeated reading once, and sweeps the trimmed part over temperature only on the nominal part, where the drift rows are judged. A mismatch run takes 42 s instead of 190 s. `make drift` sweeps every sample outside the sign-off.
