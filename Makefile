@@ -60,7 +60,7 @@ drift:
 # every bench once at the crossing corners, outside the sign-off
 crossings:
 	signoff sim benches/crossings.toml startup psrr buf_pm buf_offset ada_pm trim core sq openpins \
-	  --corner ff_hot_low,ff_hot_highrc --samples 0
+	  --corner ff_hot_low,ff_hot_highrc,ss_hot_low --samples 0
 
 # level string, typed out by its generator
 level:

@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR22
      - V_C moves 3.7 mV from 1.62 V to 1.98 V while VBN moves 0.35 mV.
      - New supply row fails
-     - A node-by-node sweep found three paths, all drains on VDD: the PTAT copy to VBN, the a device and the ADA's input pair. Each is cascoded, and the trimmed output now moves 0.10 % to 0.15 % over the supply at 27 °C.
+     - A node-by-node sweep found three paths, all drains on VDD: the PTAT copy to VBN, the a device and the ADA's input pair. Each is cascoded. A second sweep at ss_cold_lowrc found the I_w mirror, whose copies to V1 and NW saw the supply on their drains while the diode did not. The mirror now has wide-swing cascodes on every device, gated from VBP, and the trimmed output moves 0.045 % (tt, ss_cold, ff_hot, core extracted) to 0.088 % (ss_cold_lowrc) over the supply at 27 °C.
      - Own row ``supply_trimmed`` at every corner.
    * - DR23
      - At sizes for its share, the ADA's wide side loads the Miller node and the margin falls to 36.6° at ss_cold_lowrc.

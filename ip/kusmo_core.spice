@@ -132,7 +132,7 @@ xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 .ends kusmo_vtx
 
 * kusmo_wip weak-inversion device
-.subckt kusmo_wip VDD VSS VE VG V1
+.subckt kusmo_wip VDD VSS VBP VE VG V1
 
 * device w, W/L = 800, about five e-folds below its specific current
 xmwaa DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -228,18 +228,27 @@ xrk VK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
 * Every device is a 2x2 stack of w=40 l=4 (32x the area of w=10 l=2) to avoid
 * a copy error of I_w, because it reaches V1 through 2 R_K and I_a through
 * the return at VE.
-xmpwa DW DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpwb DW DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpwa DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpwb DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpwc MPW_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpwd MPW_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpva V1 DW MPV_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpvb V1 DW MPV_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpva V1S DW MPV_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpvb V1S DW MPV_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpvc MPV_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpvd MPV_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpna NW DW MPN_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpnb NW DW MPN_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpna NWS DW MPN_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpnb NWS DW MPN_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpnc MPN_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpnd MPN_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* wide-swing cascodes of the I_w mirror, gates on VBP
+* The copies' drains followed V1 and NW while the diode's sat at DW, so the
+* copy ratio moved with the supply (1.0 mV at V1 over 1.62 V to 1.98 V).
+* With the diode's own cascode every mirror device sits at the same drain
+* voltage, about 0.5 V below VDD.
+xmpwk DW VBP DWS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpvk V1 VBP V1S VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpnk NW VBP NWS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 xmnwa NW NW MNW_M VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnwb NW NW MNW_M VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnwc MNW_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -381,6 +390,6 @@ xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 .subckt kusmo_core VDD VSS VBP VBN IQ FB VC
 xvtx VDD VSS VBP VBN IQ VE TOP VA kusmo_vtx
-xwip VDD VSS VE VA V1 kusmo_wip
+xwip VDD VSS VBP VE VA V1 kusmo_wip
 xada VDD VSS VBN IQ V1 FB VC TOP kusmo_ada
 .ends kusmo_core

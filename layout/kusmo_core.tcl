@@ -278,7 +278,7 @@ proc matched {kind rows columns groups unit} {
 proc shape {kind w l fingers} {
     set pitch [expr {$l + 0.29}]
     set half [expr {$fingers * $pitch / 2.0 + 0.145}]
-    set contact [expr {$kind eq "p" ? 0.32 : 0.275}]
+    set contact [expr {[string match p* $kind] ? 0.32 : 0.275}]
     set top [expr {$w / 2.0 + $contact + 0.165}]
     set bottom [expr {$w / 2.0 + 0.13}]
     # The generator centres the cell and rounds half a grid step upward.
@@ -290,7 +290,7 @@ proc shape {kind w l fingers} {
 # substrate or well tap with its pad to the rail at the left end
 proc tap {kind y x1 x2} {
     global segments
-    if {$kind eq "p"} {
+    if {[string match p* $kind]} {
         lassign {nsd nsc VDD} diffusion contact net
     } else {
         lassign {psd psc VSS} diffusion contact net
@@ -307,7 +307,7 @@ proc tap {kind y x1 x2} {
 
 # tap column between two cells, joining the row's taps above and below
 proc rung {kind x y1 y2} {
-    if {$kind eq "p"} {
+    if {[string match p* $kind]} {
         lassign {nsd nsc} diffusion contact
     } else {
         lassign {psd psc} diffusion contact
@@ -353,7 +353,7 @@ proc connect {pins tracks} {
 # one row of MOS cells with its gate channel above and drain channel below
 proc row {kind slots} {
     global cursor gap ladder_gap tap_span wells
-    set device [expr {$kind eq "p" ? "pfet_01v8" : "nfet_01v8_lvt"}]
+    set device [dict get {p pfet_01v8 pl pfet_01v8_lvt n nfet_01v8_lvt} $kind]
     set gates {}
     set drains {}
     set tallest 0
@@ -412,7 +412,7 @@ proc row {kind slots} {
     }
     connect $up $gate_tracks
     connect $down $drain_tracks
-    if {$kind eq "p"} {
+    if {[string match p* $kind]} {
         lappend wells [list -1.7 [expr {$lower - 0.6}] [expr {$right + 0.9}] [expr {$upper + 0.6}]]
     }
     set cursor $bottom
@@ -449,11 +449,14 @@ set rows {}
 
 # I_w mirror and its copies to V1 and to the n mirror
 foreach line [matched p {*}$mirror_grid [concat \
-        [levels pw $mirror_stack $mirror_unit DW DW MPW_M VDD] \
-        [levels pv $mirror_stack $mirror_unit V1 DW MPV_M VDD] \
-        [levels pn $mirror_stack $mirror_unit NW DW MPN_M VDD]] $mirror_unit] {
+        [levels pw $mirror_stack $mirror_unit DWS DW MPW_M VDD] \
+        [levels pv $mirror_stack $mirror_unit V1S DW MPV_M VDD] \
+        [levels pn $mirror_stack $mirror_unit NWS DW MPN_M VDD]] $mirror_unit] {
     lappend rows p $line
 }
+
+# cascodes of the I_w mirror
+lappend rows pl [list [list mpwk 10 1 1 DW VBP DWS] [list mpvk 10 1 1 V1 VBP V1S] [list mpnk 10 1 1 NW VBP NWS]]
 
 # I_b source and output stage
 lappend rows p [concat \

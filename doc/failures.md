@@ -113,3 +113,7 @@ Each code change and each supply change was an `alterparam` followed by `reset`,
 ## Every sweep point restarted from gmin stepping
 
 A trim run still took about 3 minutes after the kit was no longer re-read, because ngspice solved every point of a temperature or supply sweep of the whole reference from zero by dynamic gmin stepping (about 1,000 Newton iterations a point), even with steps of 1 nV. Small decks showed the cause. Newton iteration from the previous point fails once certain diode-connected devices sit inside a loop (the beta multiplier's cascode-bias diode w=1 l=4, the low-threshold cascodes of the squarer's output diode), and a shunt of 1 nS on each node, or any change of those devices, restores continuation. Neither is acceptable in the product, and source stepping lands the whole reference in a wrong state. So the trim bench now reads each point as a lone operating point at its temperature (the same solution, to the printed digit, at tt sample 1), takes a repeated reading once, and sweeps the trimmed part over temperature only on the nominal part, where the drift rows are judged. A mismatch run takes 42 s instead of 190 s. `make drift` sweeps every sample outside the sign-off.
+
+## The I_w copies followed the supply
+
+The trimmed output still moved 0.1506 % from 1.62 V to 1.98 V at ss_cold_lowrc, over the 0.15 % limit. A node-by-node sweep of that corner at the trimmed codes showed V1 moving 1.3 mV. About 0.5 mV of it came from the I_w mirror, whose copies to V1 and NW had their drains on nodes that stay put while their sources follow VDD, so their drain-source voltage grew by the whole supply step against a diode that saw none of it. The rest came through V_E, whose I_w return is one of those copies. Every device of the mirror now has a low-threshold cascode gated from VBP, the diode's included, so all sit at the same drain voltage about 0.5 V below VDD. The trimmed output moves 0.045 % at tt, ss_cold and ff_hot with the core extracted, and 0.088 % at ss_cold_lowrc. The remaining path is the extractor's I_b source, whose 4x4 stack has only 0.33 V across it at 1.62 V.
