@@ -89,10 +89,11 @@ cload vref 0 10p
 .nodeset v(xdut.vbn)=0.45
 .control
 set num_threads=1
-dc temp 27 {T_HOT} {(T_HOT - 27) / 4}
-let room = v(vref)[0]
-let hot = v(vref)[4]
+dc temp 27 27 1
+let room = v(vref)
 echo "room_v = $&room"
+dc temp {T_HOT} {T_HOT} 1
+let hot = v(vref)
 echo "hot_v = $&hot"
 .endc
 .end
