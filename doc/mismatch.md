@@ -20,6 +20,6 @@ The table comes from `signoff sim benches/mismatch.toml share --corner tt --samp
 | Buffer | kusmo_buf | 0.44 | 0.06 | 0.55 |
 | Device w and its cascode | kusmo_wip | 0.20 | 0.00 | 0.15 |
 
-The shares add to 8.0 mV as a root sum of squares, less than the 10.9 mV of all devices together, so the squarer's error is not independent of the rest (its I_Q sets the extractor's and the ADA's bias). Sixteen draws give each sigma to about ±18 %. The level codes of the 30-sample trim run at typical (core extracted) spread with a sigma of 7.3 codes, or 7.3 mV.
+The shares add to 8.0 mV as a root sum of squares, less than the 10.9 mV of all devices together, so the squarer's error is not independent of the rest (its I_Q sets the extractor's and the ADA's bias). Sixteen draws give each sigma to about ±18 %. The level codes of the 30-sample trim run at typical (`signoff sim signoff/kusmo.toml trim --corner tt`, core extracted, commit 6aee13d) spread with a sigma of 7.3 codes, or 7.3 mV.
 
 Against the 3 mV (0.6 %) that the level range needs, the squarer alone is twice the budget. Its error comes from the single 10/2 copies of I_P and the output diode's units, which must keep the diode's unit geometry, so that the copy ratios hold over temperature. The three attempts are in `doc/attempts/mismatch_sigma-*.md`, and the row stays open.
