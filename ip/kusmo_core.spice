@@ -135,6 +135,9 @@ xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 .subckt kusmo_wip VDD VSS VBP VE VG V1
 
 * device w, W/L = 800, about five e-folds below its specific current
+* Its 160 diffusions leak 17 nA at 125 C (1.6 % of I_w), which the I_w mirror
+* copies into V1. The curvature settings rely on that upturn, so keep the
+* junction area and perimeter of every unit as they are.
 xmwaa DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwab DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwac DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
