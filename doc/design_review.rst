@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every trimmed curve rises about 0.9 mV from 105 °C to 125 °C.
      - Observation
      - The rise is the junction leakage of device w. Its 160 diffusions leak 17 nA at 125 °C (1.6 % of I_w), which the I_w mirror copies into R_K', so VREF rises 2.9 mV at 125 °C at fixed codes. The curvature settings rely on it. Without it the TC after trim at tt is 52.7 ppm/°C instead of 19.1, and at half and twice the leakage 26.8 and 39.2 ppm/°C. No change in this version (``doc/attempts/hot_end_rise-*.md``).
-     - ``tc`` at every corner, and six swept mismatch samples at ff_hot (``benches/drift.toml``), 12.2 ppm/°C to 23.3 ppm/°C. Open, listed in ``signoff/pending``.
+     - ``tc`` at every corner, and six swept mismatch samples at ff_hot (``signoff sim benches/drift.toml trim_drift --corner ff_hot --samples 6`` at commit 22dfb48), which rise 0.71 mV to 0.99 mV from 105 °C to 125 °C and give 12.2 ppm/°C to 23.3 ppm/°C after trim.
    * - DR20
      - With 1.5 steps of slope sigma, the corners still need codes from −1.1 to 19.5.
      - Parts clamp
