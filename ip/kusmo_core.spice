@@ -385,7 +385,10 @@ xcca OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccb OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccd OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* Keep the nulling resistor at 60 um. Above the zero the loop gain flattens at
+* about gm1 R_Z, and with 80 um it crossed 0 dB on that plateau, so the margin
+* followed the spread of the input branch current.
+xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=60
 .ends kusmo_ada
 
 .subckt kusmo_core VDD VSS VBP VBN IQ FB VC

@@ -15,7 +15,7 @@ set pair_grid {3 18}
 set load_unit {10 2}
 set rk_length 150
 set rk_prime 2
-set rz_length 80
+set rz_length 60
 set mim_unit {20 20}
 set mim_count 4
 set mim_columns 2
