@@ -117,3 +117,11 @@ A trim run still took about 3 minutes after the kit was no longer re-read, becau
 ## The I_w copies followed the supply
 
 The trimmed output still moved 0.1506 % from 1.62 V to 1.98 V at ss_cold_lowrc, over the 0.15 % limit. A node-by-node sweep of that corner at the trimmed codes showed V1 moving 1.3 mV. About 0.5 mV of it came from the I_w mirror, whose copies to V1 and NW had their drains on nodes that stay put while their sources follow VDD, so their drain-source voltage grew by the whole supply step against a diode that saw none of it. The rest came through V_E, whose I_w return is one of those copies. Every device of the mirror now has a low-threshold cascode gated from VBP, the diode's included, so all sit at the same drain voltage about 0.5 V below VDD. The trimmed output moves 0.045 % at tt, ss_cold and ff_hot with the core extracted, and 0.088 % at ss_cold_lowrc. The remaining path is the extractor's I_b source, whose 4x4 stack has only 0.33 V across it at 1.62 V.
+
+## ADA margin followed the input branch current
+
+At ss_cold_lowrc the 12 mismatch samples of the ADA loop gave 53.25° to 67.72° with a sigma of 4.28° (`signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12` at commit 22dfb48), so four sigma below the mean fell to 44°. The margin and the crossover moved together (correlation −0.92 at code 15). The resistor, the capacitors and the output stage were ruled out first: R_Z (w = 0.35 µm, l = 80 µm) has a mismatch sigma of about 0.4 %, and the output device's gm was 20.7 µS in the worst sample against 20.6 µS in the best. What moved was the input branch. The narrow side carries I_A = (I_T − I_Qc)/2, a difference of two currents, so a 12 % higher tail and an 8 % lower I_Q copy in sample 7 gave 29 % more I_A than in sample 4 (1.25 µA against 0.97 µA), and the crossover rose from 2258 kHz to 2975 kHz.
+
+In a Miller loop the crossover gm1·β/C_C moves in proportion to gm1, but that costs little margin while it stays below the zero and the second pole. Here it did not stay there. Above the zero the compensation branch is R_Z alone, so the loop gain levels off near gm1·R_Z·β, which was only about 2 dB in sample 7 between 1 MHz and 2 MHz. The loop crossed 0 dB on that plateau, where a small change of gm1 moves the crossover far toward the poles at OUTA and VC. One and a half times the capacitance, tried on a scratch copy of the extracted netlist, moved the crossover of sample 7 at code 8 only from 3446 kHz to 3387 kHz, which confirmed it. With R_Z at 60 µm the plateau lies 2.5 dB lower, the crossover of every sample falls to 1.5 MHz to 2.0 MHz at code 15, before the poles at OUTA and VC turn the phase, and the margin of the same samples runs from 65.08° to 70.8° (sigma 1.53°), although their crossover still spreads by 7.7 %.
+
+The 80 µm resistor was chosen (attempt 2) before the drain cascodes of DR23 took the wide side's drain off the Miller node.
