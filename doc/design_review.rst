@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR23
      - At sizes for its share, the ADA's wide side loads the Miller node and the margin falls to 36.6° at ss_cold_lowrc.
      - ada_pm
-     - Both drains of the pair are cascoded from the extractor's top node, which also cut a supply path (DR22). The margin is 76° or more at every corner.
+     - Both drains of the pair are cascoded from the extractor's top node, which also cut a supply path (DR22). The nulling resistor was then shortened from 80 µm to 60 µm, so the loop crosses over on the Miller slope and not on the resistor's plateau, where the margin followed the spread of the input branch current. The nominal margin is 68.9° or more at every corner, and 12 samples of each of two draws at ss_cold_lowrc hold 62.1° and 64.6° four sigma below their means (``doc/attempts/ada_pm-3.md``).
      - ``ada_pm`` and own row ``ada_pm_mismatch``.
    * - DR24
      - The kit's Magic generator draws at most 30 µm of MIM a side and only warns.
