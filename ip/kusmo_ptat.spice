@@ -3,10 +3,13 @@
 
 * pmos mirror
 * The copy is cascoded by a low-threshold device on VBP, so I_P no longer
-* rises with the supply through its drain.
+* rises with the supply through its drain. The cascode is 10/1 and leaves the
+* copy about 0.43 V at ss and 125 C. A 3/8 cascode left it 0.12 V there, because
+* the low-threshold pfet moves 90 mV with the corner and the copy 10 mV, so the
+* copy ratio and the untrimmed chord followed the transistor corner.
 xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp2k VBN VBP P2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp2k VBN VBP P2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * weak-inversion pair, K = 8
 xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

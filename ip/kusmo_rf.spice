@@ -3,9 +3,10 @@
 
 * bias of device d at I_P
 * The low-threshold cascode, gated from VBP, holds the copy's drain so that
-* I_D stays within 0.1 % over the supply.
+* I_D stays within 0.1 % over the supply. It is 10/1 like every VBP cascode,
+* to keep the copy saturated at ss and 125 C (see kusmo_ptat).
 xmpx XC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpxk X VBP XC VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpxk X VBP XC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * device d
 xmd X A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

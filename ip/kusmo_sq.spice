@@ -33,15 +33,17 @@ xmvqb VQ2 VBP VQ1 VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 xmvqc VQ3 VBP VQ2 VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmvqd VQ4 VBP VQ3 VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmvqe VQ VBP VQ4 VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmvqk VBD VBP VQ VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmvqk VBD VBP VQ VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmvn VBD VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * form the divisor I_F
 * The weights (12.05/10 of I_P and 14 mirror units of I_D/10) were fitted in
 * simulation for the flattest I_F from -40 C to 125 C. Every I_P copy has the
-* low-threshold cascode from VBP, so I_F holds over the supply.
+* low-threshold cascode from VBP, so I_F holds over the supply. The cascodes
+* are 10/1, because at 3/8 they left the copies 0.10 V to 0.12 V at ss and
+* 125 C, and I_Q and I_F then changed their temperature law with the corner.
 xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12.05 l=2 ad=3.4945 as=3.4945 pd=24.68 ps=24.68
-xmfpk D1 VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmfpk D1 VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfda FM P VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmfdb FM P VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmfdc FM P VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -73,9 +75,9 @@ xmfkn D1 P FM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 
 * feed the numerator, cascoded as above
 xmp1 C1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp1k G1 VBP C1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp1k G1 VBP C1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2 C2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp2k G2 VBP C2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp2k G2 VBP C2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * grounded devices, I_Q = (15/8) / (18/39) I_P^2 / I_F = 4.06 I_P^2 / I_F
 * Twice the units of a single loop halve its threshold mismatch. A2 has 15
