@@ -260,12 +260,9 @@ xmneb VE NW MNE_M VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 xmnec MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmned MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* R_K' of two units, V_1 = V_E + 2.107 I_w R_K = 3.107 V_E - 2.107 V_GS,w
-* Each unit is 158 um against R_K's 150 um. The longer units raise the untrimmed
-* chord by about 1.9 mV at VREF, which centres the corners' slope codes on code 8
-* once the I_P copies stay saturated at ss (see kusmo_ptat).
-xrk2a V1 VM VSS sky130_fd_pr__res_high_po w=0.35 l=158
-xrk2b VM VE VSS sky130_fd_pr__res_high_po w=0.35 l=158
+* R_K' of two R_K units, V_1 = V_E + 2 I_w R_K = 3 V_E - 2 V_GS,w
+xrk2a V1 VM VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrk2b VM VE VSS sky130_fd_pr__res_high_po w=0.35 l=150
 .ends kusmo_wip
 
 * kusmo_ada asymmetric amplifier
