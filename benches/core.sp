@@ -58,7 +58,7 @@ rcw iwc 0 10k
 * The core is its extracted netlist, whose devices are numbered anew, so each
 * leg is read from one unit of the netlist's size with its drain and source
 * held at the voltages of a drawn unit, so that it carries the same current.
-xrb rbd xdut.vbp rbs vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xrb rbd xdut.vbp rbs vdd sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
 ebd rbd 0 xdut.xcore.top 0 1
 ebs rbs 0 xdut.xcore.xvtx_sb1 0 1
 xra rad xdut.xcore.top ras 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,7 +78,7 @@ eid rid 0 xdut.xcore.xada_dac 0 1
 eis ris 0 xdut.xcore.xada_ns 0 1
 xrl rl xdut.xcore.xada_da vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 el rl 0 xdut.xcore.xada_lb 0 1
-xrqc rqc xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xrqc rqc xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 eqc rqc 0 xdut.xcore.xada_qc 0 1
 xrqd rqq xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 eqq rqq 0 xdut.xcore.xada_qd 0 1

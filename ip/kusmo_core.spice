@@ -3,25 +3,28 @@
 * kusmo_vtx threshold extractor
 .subckt kusmo_vtx VDD VSS VBP VBN IQ VE TOP AD
 
-* I_b source, 2.2 I_P
-* I_a : I_b is near 4 : 9 only at 27 C. I_a carries a share of I_Q, so it rises
-* faster with temperature than I_b and takes most of the convex bow out of V_E.
-xmpba TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbb TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbc TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbd TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbe SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbf SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbg SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbh SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbi SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbj SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbk SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbl SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbm SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbn SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbo SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmpbp SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* I_b source, 2.45 I_P
+* I_a : I_b sits below the 4 : 9 of a balanced extractor, so V_E keeps a small
+* overdrive term. It grows with the bias current, against the drift of V_GS,w,
+* and so takes part of the sheet-resistance corner out of the slope code.
+* I_a carries a share of I_Q, so it rises faster with temperature than I_b and
+* takes most of the convex bow out of V_E.
+xmpba TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbb TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbc TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbd TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbe SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbf SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbg SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbh SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbi SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbj SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbk SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbl SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbm SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbn SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbo SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpbp SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
 
 * upper b device, nine units, source at MID
 xmbua TOP TOP MID VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -221,12 +224,13 @@ xmwdt DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * cascode saturated at 1.62 V. A gate on V_C closed a second loop around the ADA.
 xmc DW VG DC VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* R_K sets I_w = (V_E - V_GS,w) / R_K
-xrk VK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* R_K of two units sets I_w = (V_E - V_GS,w) / R_K
+xrka VK KM VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrkb KM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
 
 * I_w mirror
 * Every device is a 2x2 stack of w=40 l=4 (32x the area of w=10 l=2) to avoid
-* a copy error of I_w, because it reaches V1 through 2 R_K and I_a through
+* a copy error of I_w, because it reaches V1 through R_K' and I_a through
 * the return at VE.
 xmpwa DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpwb DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -260,9 +264,12 @@ xmneb VE NW MNE_M VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 xmnec MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmned MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* R_K' of two R_K units, V_1 = V_E + 2 I_w R_K = 3 V_E - 2 V_GS,w
-xrk2a V1 VM VSS sky130_fd_pr__res_high_po w=0.35 l=150
-xrk2b VM VE VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* R_K' of three units, V_1 = V_E + 1.5 I_w R_K = 2.5 V_E - 1.5 V_GS,w
+* The 3 : 2 ratio keeps the corners' slope codes centred. The density of w
+* follows the sheet resistance, so a larger share of V_GS,w spreads them.
+xrk2a V1 VM1 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrk2b VM1 VM2 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrk2c VM2 VE VSS sky130_fd_pr__res_high_po w=0.35 l=75
 .ends kusmo_wip
 
 * kusmo_ada asymmetric amplifier
@@ -362,15 +369,16 @@ xmlbd LB DA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 
 * I_Q into the V1 side, so the density ratio falls with temperature
 * The narrow side carries half of the tail less this copy, so both are 2x2
-* stacks to keep that difference accurate.
+* stacks to keep that difference accurate. The copy is 0.75 I_Q, which leaves
+* the offset a larger PTAT part and narrows the corners' slope codes.
 xmqda IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdb IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdc QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdd QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * output stage, 2 uA sink plus the level string
 xmo1 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -13,8 +13,9 @@ set pair_count 50
 set pair_small {3.6 1.2}
 set pair_grid {3 18}
 set load_unit {10 2}
-set rk_length 150
-set rk_prime 2
+set rk_length 75
+set rk_units 2
+set rk_prime 3
 set rz_length 80
 set mim_unit {20 20}
 set mim_count 4
@@ -460,14 +461,14 @@ lappend rows pl [list [list mpwk 10 1 1 DW VBP DWS] [list mpvk 10 1 1 V1 VBP V1S
 
 # I_b source and output stage
 lappend rows p [concat \
-    [stacked pb $bias_stack 22 2 TOP VBP SB VDD] \
+    [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD] \
     [units mo 3 10 2 VC OUTA VDD]]
 
 # half I_Q source, I_Q diode and its copy
 lappend rows p [concat \
     [stacked qp $bias_stack 5 2 QN IQ SP VDD] \
     [stacked mqd $ada_stack 10 2 IQ IQ QD VDD] \
-    [stacked mqc $ada_stack 12.5 2 OUTA IQ QC VDD]]
+    [stacked mqc $ada_stack 7.5 2 OUTA IQ QC VDD]]
 
 # ADA mirror load
 foreach line [matched p 1 [expr {2 * $ada_stack ** 2}] [concat \
@@ -526,23 +527,41 @@ foreach group [list \
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }
 
-# resistor strips, R_K at the centre of R_K' and a dummy at each end
+# resistor strips, R_K' and R_K units interleaved and a dummy at each end
 proc resistors {} {
-    global rk_length rk_prime rz_length
-    set chain [list [list rk 1 [list rk $rk_length VK VSS]]]
-    set from V1
-    for {set index 1} {$index <= $rk_prime} {incr index} {
-        set to [expr {$index == $rk_prime ? "VE" : "VM$index"}]
-        if {$index % 2} {
-            lappend chain [list rp$index 1 [list rp$index $rk_length $from $to]]
-        } else {
-            lappend chain [list rp$index 1 [list rp$index $rk_length $to $from]]
+    global rk_length rk_units rk_prime rz_length
+
+    # series units, alternate strips turned so that each joint stays at one end
+    set chains {}
+    foreach {key count first last inner} [list k $rk_units VK VSS KM p $rk_prime V1 VE VM] {
+        set units {}
+        set from $first
+        for {set index 1} {$index <= $count} {incr index} {
+            if {$index == $count} {
+                set to $last
+            } elseif {$count == 2} {
+                set to $inner
+            } else {
+                set to $inner$index
+            }
+            if {$index % 2} {
+                lappend units [list r$key$index $rk_length $from $to]
+            } else {
+                lappend units [list r$key$index $rk_length $to $from]
+            }
+            set from $to
         }
-        set from $to
+        dict set chains $key $units
     }
+
+    # R_K' at both ends and the centre, so both resistors share one centroid
+    if {$rk_prime != $rk_units + 1} {error "interleaving needs one more R_K' unit than R_K units"}
     set dummy [list dummy $rk_length VSS VSS]
-    set strips [concat [list $dummy] [lindex [centroid 1 [expr {$rk_prime + 1}] $chain $dummy] 0] \
-        [list $dummy [list rz $rz_length CZ VC]]]
+    set strips [list $dummy]
+    for {set index 0} {$index < $rk_units} {incr index} {
+        lappend strips [lindex [dict get $chains p] $index] [lindex [dict get $chains k] $index]
+    }
+    lappend strips [lindex [dict get $chains p] end] $dummy [list rz $rz_length CZ VC]
     return $strips
 }
 
@@ -571,12 +590,33 @@ proc main {} {
     set strips [resistors]
     set count [llength $strips]
     set strip_top -1.0
+
+    # lower pin lines in one block below the longest strip, moved down past
+    # the rows' metal4 segments, which they would otherwise short or cross
+    set depth 0
+    foreach strip $strips {
+        set depth [expr {max($depth, [lindex $strip 1])}]
+    }
+    set base [expr {$strip_top - $depth - 5.2}]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach segment $segments {
+            lassign $segment net layer y
+            if {$layer eq "metal4" && $y < $base + 0.9 && $y > $base - $count + 0.1} {
+                set clear 0
+                set base [expr {$base - 1.0}]
+                break
+            }
+        }
+    }
+
     set pins {}
     set index 0
     foreach strip $strips {
         lassign $strip name length top_net bottom_net
         set upper_line [expr {$strip_top + 1.0 + $index * 1.0}]
-        set lower_line [expr {$strip_top - $length - 5.2 - ($count - 1 - $index) * 1.0}]
+        set lower_line [expr {$base - ($count - 1 - $index) * 1.0}]
         lappend pins [list $index $name $length $top_net $upper_line $bottom_net $lower_line]
         lappend segments [list $top_net metal4 $upper_line strip$index strip$index]
         lappend segments [list $bottom_net metal4 $lower_line strip$index strip$index]
