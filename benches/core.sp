@@ -78,7 +78,7 @@ eid rid 0 xdut.xcore.xada_dac 0 1
 eis ris 0 xdut.xcore.xada_ns 0 1
 xrl rl xdut.xcore.xada_da vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 el rl 0 xdut.xcore.xada_lb 0 1
-xrqc rqc xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrqc rqc xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 eqc rqc 0 xdut.xcore.xada_qc 0 1
 xrqd rqq xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 eqq rqq 0 xdut.xcore.xada_qd 0 1

@@ -224,9 +224,10 @@ xmwdt DC VE VK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * cascode saturated at 1.62 V. A gate on V_C closed a second loop around the ADA.
 xmc DW VG DC VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* R_K of two units sets I_w = (V_E - V_GS,w) / R_K
-xrka VK KM VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrkb KM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
+* R_K of three units sets I_w = (V_E - V_GS,w) / R_K
+xrka VK KM1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrkb KM1 KM2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrkc KM2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * I_w mirror
 * Every device is a 2x2 stack of w=40 l=4 (32x the area of w=10 l=2) to avoid
@@ -264,12 +265,13 @@ xmneb VE NW MNE_M VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 xmnec MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmned MNE_M NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* R_K' of three units, V_1 = V_E + 1.5 I_w R_K = 2.5 V_E - 1.5 V_GS,w
-* The 3 : 2 ratio keeps the corners' slope codes centred. The density of w
-* follows the sheet resistance, so a larger share of V_GS,w spreads them.
-xrk2a V1 VM1 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrk2b VM1 VM2 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrk2c VM2 VE VSS sky130_fd_pr__res_high_po w=0.35 l=75
+* R_K' of four units, V_1 = V_E + (4/3) I_w R_K = (7/3) V_E - (4/3) V_GS,w
+* The density of w follows the sheet resistance, so a larger share of V_GS,w
+* spreads the corners' slope codes. The 4 : 3 ratio keeps them within four.
+xrk2a V1 VM1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrk2b VM1 VM2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrk2c VM2 VM3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrk2d VM3 VE VSS sky130_fd_pr__res_high_po w=0.35 l=50
 .ends kusmo_wip
 
 * kusmo_ada asymmetric amplifier
@@ -369,16 +371,16 @@ xmlbd LB DA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 
 * I_Q into the V1 side, so the density ratio falls with temperature
 * The narrow side carries half of the tail less this copy, so both are 2x2
-* stacks to keep that difference accurate. The copy is 0.75 I_Q, which leaves
+* stacks to keep that difference accurate. The copy is 0.5 I_Q, which leaves
 * the offset a larger PTAT part and narrows the corners' slope codes.
 xmqda IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdb IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdc QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqdd QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output stage, 2 uA sink plus the level string
 xmo1 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

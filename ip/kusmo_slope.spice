@@ -7,22 +7,22 @@
 xmi t15 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmd t15 VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.6 l=2 ad=2.204 as=2.204 pd=15.78 ps=15.78
 
-* string, 8.3 kohm a step, so the corners need codes 5 to 9
-xr1 VC t1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
-xr15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=7.4
+* string, 8.6 kohm a step, so the corners need codes 5 to 9
+xr1 VC t1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xr15 t14 t15 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
 
 * pin pulls toward code 8
 * At most 20 um is binned, so long devices in series keep the pull near

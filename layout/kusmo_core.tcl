@@ -13,9 +13,9 @@ set pair_count 50
 set pair_small {3.6 1.2}
 set pair_grid {3 18}
 set load_unit {10 2}
-set rk_length 75
-set rk_units 2
-set rk_prime 3
+set rk_length 50
+set rk_units 3
+set rk_prime 4
 set rz_length 80
 set mim_unit {20 20}
 set mim_count 4
@@ -468,7 +468,7 @@ lappend rows p [concat \
 lappend rows p [concat \
     [stacked qp $bias_stack 5 2 QN IQ SP VDD] \
     [stacked mqd $ada_stack 10 2 IQ IQ QD VDD] \
-    [stacked mqc $ada_stack 7.5 2 OUTA IQ QC VDD]]
+    [stacked mqc $ada_stack 5 2 OUTA IQ QC VDD]]
 
 # ADA mirror load
 foreach line [matched p 1 [expr {2 * $ada_stack ** 2}] [concat \
