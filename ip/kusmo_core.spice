@@ -390,11 +390,11 @@ xmk1 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 xmk2 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller compensation, the resistor moves the zero into the left half plane
-* Four 20 um units, because the kit's MIM generator draws at most 30 um a side.
-xcca OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xccb OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xccc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xccd OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Four 28 um units, because the kit's MIM generator draws at most 30 um a side.
+xcca OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccb OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccd OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 .ends kusmo_ada
 

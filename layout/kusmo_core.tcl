@@ -17,7 +17,7 @@ set rk_length 50
 set rk_units 3
 set rk_prime 4
 set rz_length 80
-set mim_unit {20 20}
+set mim_unit {28 28}
 set mim_count 4
 set mim_columns 2
 
