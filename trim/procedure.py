@@ -13,7 +13,7 @@ T_HOT = 125.0
 
 # Chord target S*, V(125 C) - V(27 C) of the typical corner's best-box curve,
 # scaled to 0.5 V. Taken from `make characterise` at the typical corner.
-CHORD_TARGET_V = -0.436e-3
+CHORD_TARGET_V = -0.39476e-3
 
 
 class ReadingError(ValueError):
