@@ -117,3 +117,19 @@ A trim run still took about 3 minutes after the kit was no longer re-read, becau
 ## The I_w copies followed the supply
 
 The trimmed output still moved 0.1506 % from 1.62 V to 1.98 V at ss_cold_lowrc, over the 0.15 % limit. A node-by-node sweep of that corner at the trimmed codes showed V1 moving 1.3 mV. About 0.5 mV of it came from the I_w mirror, whose copies to V1 and NW had their drains on nodes that stay put while their sources follow VDD, so their drain-source voltage grew by the whole supply step against a diode that saw none of it. The rest came through V_E, whose I_w return is one of those copies. Every device of the mirror now has a low-threshold cascode gated from VBP, the diode's included, so all sit at the same drain voltage about 0.5 V below VDD. The trimmed output moves 0.045 % at tt, ss_cold and ff_hot with the core extracted, and 0.088 % at ss_cold_lowrc. The remaining path is the extractor's I_b source, whose 4x4 stack has only 0.33 V across it at 1.62 V.
+
+## Slope codes spread by the sheet resistance
+
+Once the I_P copies stayed saturated, the nominal parts needed slope codes 1 (ff_hot) to 10 (ss_cold), and most of that spread lay between ss_cold and ss_cold_lowrc, which differ only in the resistor corner. Every bias current follows the sheet resistance, and the untrimmed chord follows the current density of device w (whose V_GS,w entered V_1 twice) and of the extractor. Any one size moved every corner's code by nearly the same amount, so none of them narrowed the spread. R_K' is now four units against R_K's three, which takes weight off V_GS,w, the ADA's I_Q copy is 0.5 I_Q, which gives its offset more PTAT, and I_b is 2.45 I_P, so V_E keeps an overdrive term that drifts against w. With a slope step 1.46 times as long the corners need codes 5 to 9 (`signoff sim signoff/kusmo.toml trim`, in the second and third attempts at the corners' slope codes).
+
+## Resistor pin lines on a row's segment
+
+With R_K and R_K' drawn as shorter units, the layout script put the strips' lower pin lines at the height of a metal4 segment of V_C in the transistor rows and stopped on its own crossing check. The lower lines now form one block below the longest strip, which moves down past every metal4 segment of the rows.
+
+## ADA margin after the smaller I_Q copy
+
+With the ADA's I_Q copy at 0.5 I_Q and the 8.6 kΩ slope unit, the ADA's least margin over slope codes 0, 8 and 15 fell to 57.0° at tt and 56.4° at ss_cold_lowrc (`signoff sim signoff/kusmo.toml ada_pm`). Code 0, which has no string in its path, lost about 3° at tt, and codes 8 and 15 lost another 9° to the longer string at FB. Doubling the string's current sources and halving the unit made it worse (54.0° at tt), because the string end then loads V_C more. The Miller capacitor is now four 28 µm units instead of 20 µm, which gives 68.7° at tt and 70.5° at ss_cold_lowrc.
+
+## Untrimmed output under the function row at ff_hot
+
+The level string's top was first set so that the typical corner reads as before at level code 32 (298 units). The untrimmed output at ff_hot then fell to 0.4711 V, under the 0.472 V of the function row, because V_C spreads a little more between corners than before. At 294 units it is 0.4734 V at ff_hot and 0.5213 V at ss_cold_lowrc (`signoff sim signoff/kusmo.toml startup`).
