@@ -537,13 +537,7 @@ proc resistors {} {
         set units {}
         set from $first
         for {set index 1} {$index <= $count} {incr index} {
-            if {$index == $count} {
-                set to $last
-            } elseif {$count == 2} {
-                set to $inner
-            } else {
-                set to $inner$index
-            }
+            set to [expr {$index == $count ? $last : "$inner$index"}]
             if {$index % 2} {
                 lappend units [list r$key$index $rk_length $from $to]
             } else {
