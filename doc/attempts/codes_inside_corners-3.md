@@ -51,4 +51,16 @@ The rows that were met on main, from single-bench runs at the four corners (`sig
 
 The rows marked "28 µm units" ran on commit 0223147 with the Miller capacitor of commit 31f52a2 and the level string still at 298 units (4 of its 829 units more). The output row was run again at 294 units. The curvature row (at most 1.0 mV at tt) is now met. Commit 22dfb48 was not run again here, so the comparison is with the figures of commit a2b7711 in the README. Against them the supply rejection at ff_hot is 1.7 dB lower at 1.62 V (58.8 dB there) and 0.1 dB lower at 1.98 V, the start-up at ff_hot is 0.2 µs longer and the supply current at tt is 0.6 µA higher (the larger I_b). Every other figure is equal or better, and every row holds its limit. The buffer margin, the follower's loop and the squarer were not run again, because their blocks did not change.
 
+The row itself runs mismatch samples. `signoff sim signoff/kusmo.toml trim --corner ss_cold,ff_hot,ss_cold_lowrc --samples 12 -j 2` at commit 761a123 gives:
+
+| Corner | Slope codes of 12 samples | Slope code sigma | Level codes | Least code margin |
+|---|---|---|---|---|
+| ss_cold | 7 to 10 | 1.00 | 6 to 28 | 5 |
+| ff_hot | 3 to 6 | 0.91 | 41 to 63 | 0 |
+| ss_cold_lowrc | 4 to 7 | 1.00 | 1 to 25 | 1 |
+
+No sample clamps its slope code, and the slope code's sigma is under the 1.5 steps of the budget at every corner. The row still fails, because sample 9 at ff_hot needs a level code past 63 and is left 0.750 % off after trim. On main both samples 4 and 9 clamped there. That is the level range (the mismatch sigma of the untrimmed output, about 6.8 level codes here), which this change does not touch.
+
+The row therefore stays open on the level code, while the slope codes of the nominal parts and the TC after trim meet their goals.
+
 Met.
