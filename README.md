@@ -31,7 +31,7 @@ The codes are static CMOS levels. Each code pin has a long-channel pull toward i
 
 ## Trim
 
-You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. The procedure in `trim/procedure.py` first sets the slope code so that the 27 °C to 125 °C chord matches the stored target of the typical corner, then solves the level code from the tap ratio and checks it with one last reading, which may move it by one step. `benches/trim_bench.py` runs the same procedure on simulated readings.
+You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. The procedure in `trim/procedure.py` first sets the slope code so that the 27 °C to 125 °C chord matches the stored target of the typical corner, then solves the level code from the tap ratio and checks it with one last reading, which may move it by one step. `benches/trim_bench.py` runs the same procedure on simulated readings. It reads each point as a lone operating point at its temperature, because a DC sweep of the whole reference falls back to gmin stepping at every point. In the sign-off only the nominal part of each corner is swept from −40 °C to 125 °C for its TC, and the mismatch samples are trimmed and read at 27 °C and both supply ends. `make drift` sweeps every sample as well, outside the sign-off.
 
 ## Results
 
@@ -135,6 +135,7 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and th
 | `make crossings` | every bench once at the crossing corners, outside the sign-off |
 | `make mismatch` | each group's share of the untrimmed output's mismatch sigma, 30 samples at typical on the schematic |
 | `make power` | power-up from a 10 ms ramp at ss_cold and ff_hot, and recovery from a 20 µs dip to 0 V at tt and ss_cold, and the untrimmed output against the supply |
+| `make drift` | the TC after trim of every mismatch sample, 30 at typical and 12 at each extreme corner |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 | `make layout` | draws the core into `build/layout/kusmo_core.gds` |
@@ -164,7 +165,7 @@ The design follows the project's architecture plan except in these points.
 | Extractor bias | I_a : I_b = 4 : 9 from I_P | I_b = 2.2·I_P, I_a = 0.3·I_P + 0.4·I_Q, so kusmo_vtx has an IQ port inside the core | takes the convex bow of the extractor out of V_1 |
 | Squarer divisor | I_Q = I_P² / I_D | I_Q = 3.33·I_P² / I_F with I_F = 0.8·I_P + 3 I_D copies | I_D falls with temperature, so the plan's I_Q was not PTAT-squared |
 | ADA bias | curvature set by the bias of w | I_Q copy of 1.25 units over a four-unit I_P tail | the extractor's bias now carries most of the curvature correction |
-| Supply current | about 25 µA | 28.6 µA at typical | larger extractor bias and the I_Q share in I_a |
+| Supply current | about 25 µA | 27.0 µA at typical | larger extractor bias and the I_Q share in I_a |
 | Least branch | 0.5 µA at ss_cold | also 0.5 µA over −40 °C to 125 °C at every corner | the specification's rule covers the whole range |
 
 The beta multiplier starts from a MIM capacitor that couples the supply ramp into its gates and draws no static current. An operating point can still land in the zero-current state, so every bench that starts from an operating point sets a nodeset on the PTAT bias line, and start-up itself is shown only by the transient of the `startup` bench.

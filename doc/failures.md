@@ -125,3 +125,19 @@ At ss_cold_lowrc the 12 mismatch samples of the ADA loop gave 53.25° to 67.72°
 In a Miller loop the crossover gm1·β/C_C moves in proportion to gm1, but that costs little margin while it stays below the zero and the second pole. Here it did not stay there. Above the zero the compensation branch is R_Z alone, so the loop gain levels off near gm1·R_Z·β, which was only about 2 dB in sample 7 between 1 MHz and 2 MHz. The loop crossed 0 dB on that plateau, where a small change of gm1 moves the crossover far toward the poles at OUTA and VC. One and a half times the capacitance, tried on a scratch copy of the extracted netlist, moved the crossover of sample 7 at code 8 only from 3446 kHz to 3387 kHz, which confirmed it. With R_Z at 60 µm the plateau lies 2.5 dB lower, the crossover of every sample falls to 1.5 MHz to 2.0 MHz at code 15, before the poles at OUTA and VC turn the phase, and the margin of the same samples runs from 65.08° to 70.8° (sigma 1.53°), although their crossover still spreads by 7.7 %.
 
 The 80 µm resistor was chosen (attempt 2) before the drain cascodes of DR23 took the wide side's drain off the Miller node.
+
+## Slope codes spread by the sheet resistance
+
+Once the I_P copies stayed saturated, the nominal parts needed slope codes 1 (ff_hot) to 10 (ss_cold), and most of that spread lay between ss_cold and ss_cold_lowrc, which differ only in the resistor corner. Every bias current follows the sheet resistance, and the untrimmed chord follows the current density of device w (whose V_GS,w entered V_1 twice) and of the extractor. Any one size moved every corner's code by nearly the same amount, so none of them narrowed the spread. R_K' is now four units against R_K's three, which takes weight off V_GS,w, the ADA's I_Q copy is 0.5 I_Q, which gives its offset more PTAT, and I_b is 2.45 I_P, so V_E keeps an overdrive term that drifts against w. With a slope step 1.46 times as long the corners need codes 5 to 9 (`signoff sim signoff/kusmo.toml trim`, in the second and third attempts at the corners' slope codes).
+
+## Resistor pin lines on a row's segment
+
+With R_K and R_K' drawn as shorter units, the layout script put the strips' lower pin lines at the height of a metal4 segment of V_C in the transistor rows and stopped on its own crossing check. The lower lines now form one block below the longest strip, which moves down past every metal4 segment of the rows.
+
+## ADA margin after the smaller I_Q copy
+
+With the ADA's I_Q copy at 0.5 I_Q and the 8.6 kΩ slope unit, the ADA's least margin over slope codes 0, 8 and 15 fell to 57.0° at tt and 56.4° at ss_cold_lowrc (`signoff sim signoff/kusmo.toml ada_pm`). Code 0, which has no string in its path, lost about 3° at tt, and codes 8 and 15 lost another 9° to the longer string at FB. Doubling the string's current sources and halving the unit made it worse (54.0° at tt), because the string end then loads V_C more. The Miller capacitor is now four 28 µm units instead of 20 µm, which gives 68.7° at tt and 70.5° at ss_cold_lowrc with the 80 µm nulling resistor. Combined with the 60 µm resistor of the entry above, the margins are those of the ADA rows in the README.
+
+## Untrimmed output under the function row at ff_hot
+
+The level string's top was first set so that the typical corner reads as before at level code 32 (298 units). The untrimmed output at ff_hot then fell to 0.4711 V, under the 0.472 V of the function row, because V_C spreads a little more between corners than before. At 294 units it is 0.4734 V at ff_hot and 0.5213 V at ss_cold_lowrc (`signoff sim signoff/kusmo.toml startup`).
