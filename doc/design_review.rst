@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR11
      - ss_cold needs slope code 13.5 and ss_cold_lowrc 4.9 without mismatch, so a quarter of ss_cold parts clamp at 15.
      - Misses tc for some parts
-     - The slope step was lengthened by 1.5 times (6.3 kΩ a step), which brings typical to code 9. The corners now differ with the transistors rather than the resistors (ff_hot 4, ss_cold and ss_cold_lowrc above 15), so the spread is not fixed. The TC after trim stays under 80 ppm/°C at every corner even where the code clamps.
-     - ``tc`` at every corner and the own rows ``codes_inside_corners`` and ``vout_trim_corners``, open in ``signoff/pending``.
+     - The I_P copies' cascodes are 10/1, so the copies stay saturated at ss. R_K' is four units against R_K's three, the ADA's I_Q copy is 0.5 I_Q and I_b is 2.45 I_P, which together take the sheet resistance's pull out of the chord, and the slope step is 1.46 times its first length. The nominal parts need codes 7 (tt), 9 (ss_cold), 5 (ff_hot) and 6 (ss_cold_lowrc), and 12 samples at each extreme corner keep codes 3 to 10 with a sigma of about one step (``doc/attempts/codes_inside_corners-*.md``).
+     - ``tc`` at every corner and the own row ``codes_inside_corners``, which stays open on the level code only.
    * - DR12
      - The cascode of w takes its gate from the extractor's top node and sits in triode below about 1.78 V at tt, so the trimmed output moves 0.43 % over the supply range.
      - Misses vout_trim at the other supply
@@ -130,12 +130,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR20
      - With 1.5 steps of slope sigma, the corners still need codes from −1.1 to 19.5.
      - Parts clamp
-     - The step grew 1.5 times. The corner spread is now set by the transistors and remains wider than 4 steps. Not fixed.
-     - ``codes_inside_corners`` and ``vout_trim_corners``, open.
+     - The nominal corners need slope codes 5 to 9 around code 7, with the step 1.46 times as long, and the samples' slope sigma is 0.9 to 1.0 steps (see DR11).
+     - ``codes_inside_corners``, whose slope codes stay inside at every corner and sample. The row is open on the level code (DR21).
    * - DR21
      - At its chosen slope code ss_cold_lowrc sits 18 level steps low, and 18 + 4 × 3.75 steps passes the 32 steps below code 32.
      - Parts clamp
-     - Not fixed. The corners now need level codes from 14 to 55 without mismatch, and the mismatch sigma is above 3 steps.
+     - Not fixed. The corners need level codes from 12 (ss_cold_lowrc) to 53 (ff_hot) without mismatch, and the mismatch sigma is 8.6 mV, above 3 steps.
      - ``codes_inside`` and ``codes_inside_corners``, open.
    * - DR22
      - V_C moves 3.7 mV from 1.62 V to 1.98 V while VBN moves 0.35 mV.
@@ -145,10 +145,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR23
      - At sizes for its share, the ADA's wide side loads the Miller node and the margin falls to 36.6° at ss_cold_lowrc.
      - ada_pm
-     - Both drains of the pair are cascoded from the extractor's top node, which also cut a supply path (DR22). The nulling resistor was then shortened from 80 µm to 60 µm, so the loop crosses over on the Miller slope and not on the resistor's plateau, where the margin followed the spread of the input branch current. The nominal margin is 68.9° or more at every corner, and 12 samples of each of two draws at ss_cold_lowrc hold 62.1° and 64.6° four sigma below their means (``doc/attempts/ada_pm-3.md``).
+     - Both drains of the pair are cascoded from the extractor's top node, which also cut a supply path (DR22). The nulling resistor was then shortened from 80 µm to 60 µm, so the loop crosses over on the Miller slope and not on the resistor's plateau, where the margin followed the spread of the input branch current. When the ADA's I_Q copy fell to 0.5 I_Q for the slope codes (DR11), the Miller capacitor grew to four 28 µm units. The nominal margin is 86.7° or more at every corner, and 12 samples of each of two draws at ss_cold_lowrc hold 78.7° and 82.1° four sigma below their means (``signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12``, with and without ``--seed 7``, at commit bdf6ea3).
      - ``ada_pm`` and own row ``ada_pm_mismatch``.
    * - DR24
      - The kit's Magic generator draws at most 30 µm of MIM a side and only warns.
      - LVS
-     - Every MIM capacitor of the core is four 20 µm units, in the schematic and the layout, and the script stops on any generator message.
+     - Every MIM capacitor of the core is four 28 µm units, in the schematic and the layout, and the script stops on any generator message.
      - The core's LVS and ``tc_extracted`` in ``signoff/kusmo_core.toml``.
