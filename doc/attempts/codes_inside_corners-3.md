@@ -63,4 +63,6 @@ No sample clamps its slope code, and the slope code's sigma is under the 1.5 ste
 
 The row therefore stays open on the level code, while the slope codes of the nominal parts and the TC after trim meet their goals.
 
-Met.
+The clean-clone sign-off run of `.ci/run` at commit e62c2b8, whose operating points differ only in the ADA's compensation, gives other codes for the same sample numbers (the two draws were not compared device by device). There ff_hot samples 4, 6 and 9 clamp the level code at 63 and ss_cold_lowrc sample 3 at 0, while the slope codes run from 3 to 10 at the extreme corners.
+
+The slope codes are met. The row stays open on the level code.
