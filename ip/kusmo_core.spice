@@ -398,8 +398,8 @@ xcca OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccb OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccd OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* Keep the nulling resistor at 60 um. Above the zero the loop gain flattens at
-* about gm1 R_Z, and with 80 um it crossed 0 dB on that plateau, so the margin
+* Keep the nulling resistor at 60 um. At 80 um, with 20 um capacitor units,
+* the loop crossed 0 dB where its gain flattens at about gm1 R_Z, so the margin
 * followed the spread of the input branch current.
 xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=60
 .ends kusmo_ada
