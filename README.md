@@ -81,7 +81,7 @@ The project's own rows. Where a row is judged at one corner, its other columns c
 | Every code pin open, output change (%) | at most 0.1 | < 2e-6 | < 2e-6 | < 2e-6 | < 2e-6 |
 | Every code pin open, supply current change (µA) | at most 1 | < 2e-4 | < 2e-4 | < 2e-4 | < 2e-4 |
 
-The ADA's 12 samples at ss_cold_lowrc have a mean margin of 85.7° with a sigma of 1.75°, so four sigma below the mean is 78.7°. Another draw (`--seed 7`, `signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12` at commit bdf6ea3) gives a least of 85.2° and 82.1° four sigma below its mean. The buffer's offset sigma on that draw was 0.544 mV at commit 7486269, whose buffer is unchanged. The trim rows were not run on another draw. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
+The ADA's 12 samples at ss_cold_lowrc have a mean margin of 85.7° with a sigma of 1.75°, so four sigma below the mean is 78.7°. Another draw (`--seed 7`, `signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12` at commit bdf6ea3) gives a least of 85.2° and 82.1° four sigma below its mean. The buffer's offset sigma on that draw was 0.544 mV at commit 7486269, whose buffer is unchanged. On the same draw (`signoff sim signoff/kusmo.toml trim --corner tt --seed 7`, and `trim buf_offset --corner ss_cold,ff_hot,ss_cold_lowrc --seed 7`, at commit 92efccf) the 30 samples at typical keep a trimmed error of at most 0.100 %, with level codes 26 to 48 and slope codes 5 to 8. At the extreme corners that run trimmed 30 samples each. Their slope codes stay between 3 and 10, and 2 of the 30 samples at ff_hot clamp the level code at 63. The worse of them (sample 70007, among the 12 that the corner rows read) is left 0.377 % off. The buffer's offset sigma there is 0.517 mV to 0.597 mV. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
 
 `make power` at commit e62c2b8 gives the start-up from a 10 ms ramp, the recovery from a 20 µs dip to 0 V and the untrimmed output against the supply, outside the sign-off:
 
