@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYEDA ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff layout layout-plot characterise crossings mismatch power drift level plots clean
+.PHONY: sim test unit signoff model layout layout-plot characterise crossings mismatch power drift level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -19,7 +19,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: model
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
@@ -29,6 +29,11 @@ signoff:
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Verilog-A model, compiled for ngspice's OSDI
+model:
+	@mkdir -p build/model
+	openvaf model/kusmo.va -o build/model/kusmo.osdi
 
 # core layout from its script, into build/layout (never committed)
 layout:
