@@ -24,7 +24,7 @@ set num_threads=1
 op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
-ac dec 20 10 100k
+ac dec 20 10 1meg
 wrdata psrr.dat v(vref)
 .endc
 .end

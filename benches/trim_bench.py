@@ -209,6 +209,7 @@ def main():
         print(f"slope_code = {slope}")
         print(f"code_margin = {min(level, procedure.LEVEL_MAX - level, slope, procedure.SLOPE_MAX - slope)}")
         print(f"vref_27_v = {room:.6f}")
+        print(f"vref_untrimmed_v = {part.read(procedure.LEVEL_NOMINAL, procedure.SLOPE_NOMINAL, procedure.T_ROOM):.6f}")
 
         # The drift rows are judged on the nominal part. A mismatch sample
         # sweeps only when asked, because the sweep is most of a run's time.
