@@ -155,6 +155,117 @@ def least_current(columns):
     return min(values)
 
 
+def log_interpolate(freqs, values, at):
+    """Value at frequency `at`, straight on log-log axes between the nearest points."""
+    for index in range(1, len(freqs)):
+        if freqs[index - 1] <= at <= freqs[index]:
+            low, high = values[index - 1], values[index]
+            if low <= 0 or high <= 0:
+                raise MeasureError(f"no positive value next to {at} Hz")
+            share = math.log(at / freqs[index - 1]) / math.log(freqs[index] / freqs[index - 1])
+            return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+    raise MeasureError(f"{at} Hz is outside the sweep")
+
+
+def band_noise(freqs, density, low, high):
+    """RMS noise over `low` to `high` Hz from a density in units per root hertz.
+
+    The power density is taken as a power law between points, which is exact
+    for white and 1/f noise alike.
+    """
+    if len(freqs) != len(density) or len(freqs) < 2:
+        raise MeasureError("a noise density needs at least two points, one for each frequency")
+    if any(right <= left for left, right in zip(freqs, freqs[1:])):
+        raise MeasureError("the frequencies do not rise")
+    if any(value < 0 for value in density):
+        raise MeasureError("negative noise density")
+    if not freqs[0] <= low < high <= freqs[-1]:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is not inside the sweep")
+
+    # cut the sweep down to the band
+    points = [(low, log_interpolate(freqs, density, low))]
+    points += [(f, d) for f, d in zip(freqs, density) if low < f < high]
+    points.append((high, log_interpolate(freqs, density, high)))
+
+    power = 0.0
+    for (f1, d1), (f2, d2) in zip(points, points[1:]):
+        s1, s2 = d1 * d1, d2 * d2
+        if s1 == 0 or s2 == 0:
+            power += (s1 + s2) / 2 * (f2 - f1)
+            continue
+        ratio = math.log(f2 / f1)
+        exponent = math.log(s2 / s1) / ratio
+        if abs(exponent + 1) < 1e-9:
+            power += s1 * f1 * ratio
+        else:
+            power += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return math.sqrt(power)
+
+
+def read_named_row(path):
+    """Read a wrdata file written under wr_vecnames with one row: {name: value}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path}: a line of names and one row of as many values expected")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    return dict(zip(lines[0], values))
+
+
+def noise_sources(row):
+    """Each generator's output density from a named row of .noise vectors.
+
+    ngspice names a device's total onoise.DEVICE or onoise_DEVICE and each of
+    its parts DEVICE.PART or DEVICE_PART, so a name whose stem is itself a
+    vector is a part and is left out.
+    """
+    sources = {}
+    for name, value in row.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        if any(separator in name and name.rsplit(separator, 1)[0] in row for separator in "._"):
+            continue
+        if value < 0:
+            raise MeasureError(f"{name}: negative noise density")
+        sources[name[len("onoise"):].lstrip("._")] = value
+    if not sources:
+        raise MeasureError("no noise generator in the row")
+    return sources
+
+
+def step_response(times, values, start, end, stop, band):
+    """Peak deviation from the level before an edge, and settling after it.
+
+    The edge runs from `start` to `end`, and the record up to `stop` belongs
+    to it. Returns (peak, settling time after `end`). The levels are means
+    over 5 us, and the output must stay within `band` of each over a fifth
+    of the record after the edge, so a slow tail fails rather than passes.
+    """
+    window = 5e-6
+    quiet = max(window, (stop - end) / 5)
+    if not (times[0] <= start - quiet < start < end < stop - quiet and stop <= times[-1]):
+        raise MeasureError("the record does not cover the edge and its windows")
+    head = sum(time <= start for time in times)
+    tail = sum(time <= stop for time in times)
+    level = final_value(times[:head], values[:head], window)
+    final = final_value(times[:tail], values[:tail], window)
+
+    # both levels must be flat, or the edge is measured against a moving output
+    for name, reference, low, high in (("before the edge", level, start - quiet, start),
+                                       ("at the end of its record", final, stop - quiet, stop)):
+        if any(abs(v - reference) > abs(reference) * band for t, v in zip(times, values) if low <= t <= high):
+            raise MeasureError(f"the output is not settled {name}")
+
+    after = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    peak = max((v - level for _, v in after), key=abs)
+    return peak, settle_time(*zip(*after), end, final, band)
+
+
 def main(argv):
     """Print figures from a bench's data file."""
     if len(argv) < 3:
@@ -205,6 +316,35 @@ def main(argv):
         columns = read_columns(path, 3)
         response = [complex(a, b) for a, b in zip(columns[1], columns[2])]
         print(f"psrr_1k_db = {rejection_db(columns[0], response, 1e3):.2f}")
+    elif kind == "noise":
+        # argv: noise SWEEP [ROW], the row holding every generator at 1 kHz
+        freqs, density = read_columns(path, 2)
+        print(f"noise_01_10_uv = {band_noise(freqs, density, 0.1, 10) * 1e6:.3f}")
+        print(f"noise_10_1m_uv = {band_noise(freqs, density, 10, 1e6) * 1e6:.3f}")
+        at_1k = log_interpolate(freqs, density, 1e3)
+        print(f"noise_1k_nv = {at_1k * 1e9:.2f}")
+        if len(argv) > 3:
+            row = read_named_row(os.path.join(folder, argv[3]))
+            if "onoise_spectrum" not in row or abs(row["onoise_spectrum"] / at_1k - 1) > 0.01:
+                raise MeasureError("the 1 kHz row does not match the sweep")
+            sources = noise_sources(row)
+            if abs(math.sqrt(sum(v * v for v in sources.values())) / at_1k - 1) > 0.01:
+                raise MeasureError("the generators at 1 kHz do not add up to the total")
+            for name, value in sorted(sources.items(), key=lambda item: -item[1])[:6]:
+                print(f"source at 1 kHz: {value * 1e9:8.2f} nV/rtHz {(value / at_1k) ** 2 * 100:5.1f} % {name}")
+    elif kind == "step":
+        # argv: step FILE RISE FALL EDGE END, in microseconds
+        if len(argv) != 7:
+            raise SystemExit("usage: measure.py step FILE RISE FALL EDGE END")
+        rise, fall, edge, end = (float(value) * 1e-6 for value in argv[3:7])
+        times, vref, _, vdd = read_columns(path, 4)
+        for name, start, stop in (("rise", rise, fall), ("fall", fall, end)):
+            supply = [v for t, v in zip(times, vdd) if start - 1e-6 <= t <= start + edge + 1e-6]
+            if not supply or max(supply) - min(supply) < 0.1:
+                raise MeasureError(f"no supply edge at {start * 1e6:g} us")
+            peak, settle = step_response(times, vref, start, start + edge, stop, 0.001)
+            print(f"{name}_peak_mv = {peak * 1e3:.2f}")
+            print(f"{name}_settle_us = {settle * 1e6:.3f}")
     elif kind == "double":
         # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat
         margins = []

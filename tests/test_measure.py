@@ -197,3 +197,162 @@ def test_least_current_rejects_a_bad_table():
         measure.least_current([[1.0, 2.0]])
     with pytest.raises(measure.MeasureError):
         measure.least_current([[], []])
+
+
+def noise_sweep(density, start=0.1, stop=1e6, per_decade=20):
+    decades = round(math.log10(stop / start))
+    freqs = [start * 10 ** (k / per_decade) for k in range(decades * per_decade + 1)]
+    return freqs, [density(f) for f in freqs]
+
+
+def test_band_noise_white():
+    print("white density over 10 Hz to 1 MHz")
+    freqs, density = noise_sweep(lambda f: 1e-6)
+    assert measure.band_noise(freqs, density, 10, 1e6) == pytest.approx(1e-3, rel=0.01)
+    assert measure.band_noise(freqs, density, 10, 1e6) == pytest.approx(1e-6 * math.sqrt(1e6 - 10), rel=1e-6)
+
+
+def test_band_noise_flicker():
+    print("1/f density: the power goes with the log of the band's ratio")
+    freqs, density = noise_sweep(lambda f: 1e-6 / math.sqrt(f))
+    assert measure.band_noise(freqs, density, 0.1, 10) == pytest.approx(1e-6 * math.sqrt(math.log(100)), rel=1e-6)
+    # the same ratio higher up holds the same power
+    assert measure.band_noise(freqs, density, 1e3, 1e5) == pytest.approx(1e-6 * math.sqrt(math.log(100)), rel=1e-6)
+
+
+def test_band_noise_between_points():
+    print("band edges off the sweep's points")
+    freqs, density = noise_sweep(lambda f: 2e-6, per_decade=3)
+    assert measure.band_noise(freqs, density, 15, 150) == pytest.approx(2e-6 * math.sqrt(135), rel=1e-6)
+
+
+def test_band_noise_rejects_bad_input():
+    print("a band outside the sweep, a negative density, falling frequencies")
+    freqs, density = noise_sweep(lambda f: 1e-6, start=1, stop=1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.band_noise(freqs, density, 0.1, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.band_noise(freqs, density[:-1] + [-1e-9], 10, 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.band_noise(freqs[::-1], density, 10, 1e3)
+
+
+def test_noise_sources_keep_device_totals():
+    print("device totals are kept, their parts left out")
+    row = {"frequency": 1e3, "inoise_spectrum": 1e-6, "onoise_spectrum": 5e-7,
+           "onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8": 4e-7,
+           "onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8.id": 3e-7,
+           "onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8.1overf": 2.6e-7,
+           "onoise_r.xdut.xr1.rbody": 3e-7, "onoise_r.xdut.xr1.rbody_thermal": 3e-7,
+           "onoise_r.xdut.xr1.rbody_1overf": 0.0, "onoise_rl0": 1e-9}
+    sources = measure.noise_sources(row)
+    assert sources == {"m.xdut.xm1.msky130_fd_pr__pfet_01v8": 4e-7, "r.xdut.xr1.rbody": 3e-7, "rl0": 1e-9}
+    with pytest.raises(measure.MeasureError):
+        measure.noise_sources({"frequency": 1e3, "onoise_spectrum": 5e-7})
+    # a switch device of the kit can report negative thermal noise
+    with pytest.raises(measure.MeasureError):
+        measure.noise_sources(dict(row, onoise_rl0=-1e-9))
+
+
+def run_measure(folder, *arguments):
+    return subprocess.run([sys.executable, os.path.join("benches", "measure.py"), *arguments],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
+                          cwd=os.path.join(os.path.dirname(__file__), ".."))
+
+
+def write_noise_case(folder, white=1e-6, row_white=None):
+    freqs, density = noise_sweep(lambda f: white * math.sqrt(1 + 100 / f))
+    (folder / "noise.dat").write_text("".join(f" {f:.10e} {d:.10e}\n" for f, d in zip(freqs, density)))
+    total = (row_white or white) * math.sqrt(1.1)
+    parts = {"frequency": 1e3, "inoise_spectrum": 1.0, "onoise_spectrum": total,
+             "onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8": total * 0.8,
+             "onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8.id": total * 0.8,
+             "onoise_r.xdut.xr1.rbody": total * 0.6}
+    (folder / "noise_1k.dat").write_text(" ".join(parts) + "\n" + " ".join(f"{v:.10e}" for v in parts.values()) + "\n")
+
+
+def test_command_line_noise_case(tmp_path):
+    print("noise figures from a white plus 1/f case with a 100 Hz corner")
+    write_noise_case(tmp_path)
+    result = run_measure(tmp_path, "noise", "noise.dat", "noise_1k.dat")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    low = 1e-6 * math.sqrt(9.9 + 100 * math.log(100))
+    high = 1e-6 * math.sqrt(1e6 - 10 + 100 * math.log(1e5))
+    assert float(figures["noise_01_10_uv"]) == pytest.approx(low * 1e6, rel=0.01)
+    assert float(figures["noise_10_1m_uv"]) == pytest.approx(high * 1e6, rel=0.01)
+    assert float(figures["noise_1k_nv"]) == pytest.approx(1e3 * math.sqrt(1.1), rel=0.001)
+    sources = [line for line in result.stdout.splitlines() if line.startswith("source at 1 kHz")]
+    assert len(sources) == 2 and "64.0 %" in sources[0] and "36.0 %" in sources[1]
+
+
+def test_command_line_noise_fails_on_bad_files(tmp_path):
+    print("a missing sweep, a garbled line and a row that disagrees with the sweep")
+    assert run_measure(tmp_path, "noise", "noise.dat").returncode != 0
+    write_noise_case(tmp_path)
+    good = (tmp_path / "noise.dat").read_text().splitlines()
+    (tmp_path / "noise.dat").write_text("\n".join(good[:50] + [" 3.16e+02 nan"] + good[51:]) + "\n")
+    result = run_measure(tmp_path, "noise", "noise.dat")
+    assert result.returncode != 0 and "noise_10_1m_uv" not in result.stdout
+    (tmp_path / "noise.dat").write_text("\n".join(good[:50] + [" 3.16e+02"] + good[51:]) + "\n")
+    assert run_measure(tmp_path, "noise", "noise.dat").returncode != 0
+    write_noise_case(tmp_path, row_white=2e-6)
+    assert run_measure(tmp_path, "noise", "noise.dat", "noise_1k.dat").returncode != 0
+    write_noise_case(tmp_path)
+    (tmp_path / "noise_1k.dat").write_text((tmp_path / "noise_1k.dat").read_text().replace("onoise_spectrum", "onoise_other"))
+    assert run_measure(tmp_path, "noise", "noise.dat", "noise_1k.dat").returncode != 0
+
+
+def step_record(peak=0.06, tau=1e-6, level=0.5, shift=1e-4):
+    """Supply edges from 100 to 101 us and from 200 to 201 us, each followed by a decaying pulse."""
+    times = [k * 10e-9 for k in range(30001)]
+    values, supply = [], []
+    for t in times:
+        value = level
+        if t >= 101e-6:
+            value += shift + (peak - shift) * math.exp(-(t - 101e-6) / tau)
+        if t >= 201e-6:
+            value += -shift - peak * math.exp(-(t - 201e-6) / tau)
+        values.append(value)
+        supply.append(1.62 + 0.36 * min(max((t - 100e-6) / 1e-6, 0), 1) - 0.36 * min(max((t - 200e-6) / 1e-6, 0), 1))
+    return times, values, supply
+
+
+def test_step_response_known_answer():
+    print("peak and 0.1 % settling of a decaying pulse")
+    times, values, _ = step_record()
+    peak, settle = measure.step_response(times, values, 100e-6, 101e-6, 200e-6, 0.001)
+    assert peak == pytest.approx(0.06, rel=0.01)
+    # the pulse falls inside 0.1 % of 0.5001 V after tau * ln(59.9 mV / 0.5 mV)
+    assert settle == pytest.approx(1e-6 * math.log(0.0599 / (0.5001 * 0.001)), rel=0.01)
+    slow = measure.step_response(*step_record(tau=2e-6)[:2], 100e-6, 101e-6, 200e-6, 0.001)[1]
+    assert slow == pytest.approx(2 * settle, rel=0.01)
+
+
+def test_step_response_needs_settled_levels():
+    print("an output still moving before the edge or at the record's end fails")
+    times, values, _ = step_record(tau=30e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, values, 100e-6, 101e-6, 200e-6, 0.001)
+    times, values, _ = step_record()
+    drift = [v + (2e-3 * (t - 80e-6) / 20e-6 if 80e-6 <= t < 100e-6 else 0.0) for t, v in zip(times, values)]
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, drift, 100e-6, 101e-6, 200e-6, 0.001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, values, 100e-6, 101e-6, 400e-6, 0.001)
+
+
+def test_command_line_step_case(tmp_path):
+    print("step figures for both edges from a stored record")
+    times, values, supply = step_record()
+    (tmp_path / "supply_step.dat").write_text(
+        "".join(f" {t:.8e} {v:.10e} {t:.8e} {s:.6e}\n" for t, v, s in zip(times, values, supply)))
+    result = run_measure(tmp_path, "step", "supply_step.dat", "100", "200", "1", "300")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["rise_peak_mv"]) == pytest.approx(60, rel=0.01)
+    assert float(figures["fall_peak_mv"]) == pytest.approx(-60, rel=0.01)
+    assert float(figures["rise_settle_us"]) == pytest.approx(math.log(0.0599 / (0.5001 * 0.001)), rel=0.01)
+    assert float(figures["fall_settle_us"]) == pytest.approx(math.log(0.06 / (0.5 * 0.001)), rel=0.01)
+    # an edge where the supply does not move is a wrong argument
+    assert run_measure(tmp_path, "step", "supply_step.dat", "50", "200", "1", "300").returncode != 0
