@@ -4,9 +4,12 @@ CONFIG := signoff/kusmo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYEDA ?= $(or $(PYTHON_EXE),python3)
+RUN ?= build/signoff/kusmo/spec
+CURVES ?= build/signoff/curves
+SIMFLAGS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff layout layout-plot characterise crossings mismatch power drift level plots clean
+.PHONY: sim test unit signoff layout layout-plot characterise crossings mismatch power drift curves level plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim:
@@ -62,13 +65,19 @@ crossings:
 	signoff sim benches/crossings.toml startup psrr buf_pm buf_offset ada_pm trim core sq openpins \
 	  --corner ff_hot_low,ff_hot_highrc,ss_hot_low --samples 0
 
+# supply step and output noise for the datasheet, outside the sign-off
+# (give SIMFLAGS="-j 2" on a shared machine)
+curves:
+	signoff sim benches/curves.toml supply_step --corner tt,ss_cold --out $(CURVES)/step $(SIMFLAGS)
+	signoff sim benches/curves.toml noise --corner tt,ss_cold,ff_hot,ss_cold_lowrc --out $(CURVES)/noise $(SIMFLAGS)
+
 # level string, typed out by its generator
 level:
 	$(PYTHON) ip/gen_level.py
 
-# datasheet plots from the last sign-off run (needs matplotlib)
+# datasheet plots from a sign-off run and make curves (needs matplotlib)
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run $(RUN) --curves $(CURVES)
 
 clean:
 	rm -rf build
