@@ -6,6 +6,8 @@ PYTHON ?= python3
 PYEDA ?= $(or $(PYTHON_EXE),python3)
 RUN ?= build/signoff/kusmo/spec
 CURVES ?= build/signoff/curves
+RUN_LABEL ?=
+CURVES_LABEL ?=
 SIMFLAGS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -68,8 +70,7 @@ crossings:
 # supply step and output noise for the datasheet, outside the sign-off
 # (give SIMFLAGS="-j 2" on a shared machine)
 curves:
-	signoff sim benches/curves.toml supply_step --corner tt,ss_cold --out $(CURVES)/step $(SIMFLAGS)
-	signoff sim benches/curves.toml noise --corner tt,ss_cold,ff_hot,ss_cold_lowrc --out $(CURVES)/noise $(SIMFLAGS)
+	signoff sim benches/curves.toml supply_step noise --out $(CURVES) $(SIMFLAGS)
 
 # level string, typed out by its generator
 level:
@@ -77,7 +78,8 @@ level:
 
 # datasheet plots from a sign-off run and make curves (needs matplotlib)
 plots:
-	$(PYTHON) doc/plots.py --run $(RUN) --curves $(CURVES)
+	$(PYTHON) doc/plots.py --run $(RUN) --curves $(CURVES)/spec \
+	  --run-label "$(RUN_LABEL)" --curves-label "$(CURVES_LABEL)"
 
 clean:
 	rm -rf build
