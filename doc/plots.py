@@ -175,9 +175,9 @@ def plot_startup(run, output, note):
         final = measure.final_value(times, volts, 5e-6)
         settle = measure.settle_time(times, volts, 10e-6, final, 0.01)
         print(f"  {corner}: {final:.4f} V, within 1 % {settle * 1e6:.1f} us after the ramp ends, "
-              f"{abs(measure.final_value(times, current, 5e-6)) * 1e6:.2f} uA")
+              f"highest {max(volts):.3f} V, {abs(measure.final_value(times, current, 5e-6)) * 1e6:.2f} uA")
     save_plot(output / "startup.png", curves, "Time (µs)", "VREF (V)",
-              "Power-up, 10 µs supply ramp, nominal codes, 10 pF, extracted core", note)
+              "Power-up, 10 µs ramp, nominal codes, 10 pF, extracted core", note)
 
 
 def plot_step(curves_run, output, note):
@@ -194,10 +194,11 @@ def plot_step(curves_run, output, note):
             curves[f"{corner} {edge}"] = ([(t - start) * 1e6 for t, _ in window],
                                           [(v - level) * 1e3 for _, v in window],
                                           f"C{STEP_CORNERS.index(corner)}{style}")
-            print(f"  {corner} {edge}: peak {found[edge + '_peak_mv']:+.1f} mV, within 0.1 % "
-                  f"{found[edge + '_settle_us']:.2f} us after the edge ends")
-    save_plot(output / "supply_step.png", curves, "Time from the edge's start (µs)", "VREF change (mV)",
-              "Supply step 1.62 V to 1.98 V and back, 1 µs edges, extracted core", note)
+            change = curves[f"{corner} {edge}"][1]
+            print(f"  {corner} {edge}: peak {found[edge + '_peak_mv']:+.1f} mV ({max(change):+.1f} mV, "
+                  f"{min(change):+.1f} mV), within 0.1 % {found[edge + '_settle_us']:.2f} us after the edge ends")
+    save_plot(output / "supply_step.png", curves, "Time from the start of the 1 µs edge (µs)", "VREF change (mV)",
+              "Supply step 1.62 V to 1.98 V and back, 10 pF, extracted core", note)
 
 
 def plot_noise(curves_run, output, note):
