@@ -21,7 +21,7 @@ sim:
 # unit tests, then every sign-off configuration, then what is still open
 test: unit signoff
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -v tests
 
 signoff: model

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowrc")
 STEP_CORNERS = ("tt", "ss_cold")
@@ -214,6 +215,39 @@ def plot_noise(curves_run, output, note):
               "Output noise density, nominal codes, 10 pF, extracted core", note, log_x=True, log_y=True)
 
 
+def model_errors(folder):
+    """|model - transistors| in mV at each reference temperature, largest of the code pairs."""
+    data = columns(folder / "model.dat", 1 + len(model_bench.CODE_PAIRS))
+    model = {codes: dict(zip(data[0], column)) for codes, column in zip(model_bench.CODE_PAIRS, data[1:])}
+    log = folder / "trim.log"
+    if not log.is_file():
+        raise SystemExit(f"error: {log}: no such file")
+    tables = sweep_tables(log)
+    if len(tables) != 2 * len(model_bench.CODE_PAIRS):
+        raise SystemExit(f"error: {log}: {len(tables)} sweeps, {2 * len(model_bench.CODE_PAIRS)} expected")
+    worst = {}
+    for index, codes in enumerate(model_bench.CODE_PAIRS):
+        for table in tables[2 * index:2 * index + 2]:
+            for temp, volts in zip(*table):
+                if temp not in model[codes]:
+                    raise SystemExit(f"error: {folder}: no model value at {temp:g} C")
+                error = abs(model[codes][temp] - volts) * 1e3
+                worst[temp] = max(worst.get(temp, 0.0), error)
+    temps = sorted(worst)
+    return temps, [worst[t] for t in temps]
+
+
+def plot_model(run, output, note):
+    curves = {}
+    for corner in CORNERS:
+        temps, errors = model_errors(run / "model" / corner)
+        curves[corner] = (temps, errors, "o-")
+        err = figures(run / "model" / corner / "command.log", ("err_mv",))["err_mv"]
+        print(f"  {corner}: largest {max(errors):.3f} mV (err_mv {err:.3f} mV)")
+    save_plot(output / "model_error.png", curves, "Temperature (°C)", "|model - transistors| (mV)",
+              "Model error, largest of five code pairs, extracted core", note)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/kusmo/spec"),
@@ -231,6 +265,7 @@ def main():
                                          ("Mismatch samples at 27 C", plot_mismatch, run),
                                          ("Supply rejection", plot_psrr, run),
                                          ("Power-up", plot_startup, run),
+                                         ("Model against transistors", plot_model, run),
                                          ("Supply step", plot_step, curves),
                                          ("Output noise", plot_noise, curves)):
         note = f"{source}, {label}" if label else str(source)

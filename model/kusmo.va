@@ -8,45 +8,47 @@ module kusmo(VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP
     input LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP1, SLP0;
     electrical VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP1, SLP0;
 
-    // Every temperature polynomial is in x = (T - t_ref) / 100 K.
+    // Every temperature polynomial is in x = (T - t_ref) / 100 K. The defaults
+    // are the typical corner's fit by benches/model_bench.py in the CI run at
+    // commit 7f2d978 (its kusmo_fit.mod).
     parameter real t_ref = 27.0;
 
     // core output V_C at the nominal slope code
-    parameter real vc_0 = 0.8815;
-    parameter real vc_1 = 0.0;
-    parameter real vc_2 = 0.0;
-    parameter real vc_3 = 0.0;
-    parameter real vc_4 = 0.0;
-    parameter real vc_5 = 0.0;
-    parameter real vc_6 = 0.0;
+    parameter real vc_0 = 0.82092;
+    parameter real vc_1 = -0.0018781;
+    parameter real vc_2 = -0.00133592;
+    parameter real vc_3 = -0.00399472;
+    parameter real vc_4 = -0.00266092;
+    parameter real vc_5 = 0.000950849;
+    parameter real vc_6 = 0.00604279;
 
     // difference current dI = I_P - I_D into the slope string
-    parameter real di_0 = 0.0;
-    parameter real di_1 = 0.0;
-    parameter real di_2 = 0.0;
-    parameter real di_3 = 0.0;
-    parameter real di_4 = 0.0;
+    parameter real di_0 = 5.87487e-08;
+    parameter real di_1 = 2.65482e-07;
+    parameter real di_2 = 1.94686e-09;
+    parameter real di_3 = -5.65372e-09;
+    parameter real di_4 = -4.57995e-09;
 
     // slope string unit R_s
-    parameter real rs_0 = 8.6e3 from (0:inf);
-    parameter real rs_1 = 0.0;
-    parameter real rs_2 = 0.0;
-
-    // output conductance of the dI sources at the string's top
-    parameter real go_0 = 0.0;
-    parameter real go_1 = 0.0;
-    parameter real go_2 = 0.0;
+    parameter real rs_0 = 8607.57 from (0:inf);
+    parameter real rs_1 = 0.0469177;
+    parameter real rs_2 = 0.0191323;
     parameter integer slope_nominal = 8 from [0:15];
 
+    // output conductance of the dI sources at the string's top
+    parameter real go_0 = 1.73816e-07;
+    parameter real go_1 = -5.61438e-08;
+    parameter real go_2 = 1.49028e-08;
+
     // level string: R_0 below tap 0, R_u a step, R_tot in all, in units
-    parameter real r_0 = 468.0 from (0:inf);
+    parameter real r_0 = 468.002 from (0:inf);
     parameter real r_u = 1.0 from (0:inf);
-    parameter real r_tot = 825.0 from (0:inf);
+    parameter real r_tot = 825.001 from (0:inf);
 
     // buffer offset, VREF - V_L
-    parameter real os_0 = 0.0;
-    parameter real os_1 = 0.0;
-    parameter real os_2 = 0.0;
+    parameter real os_0 = 1.88819e-05;
+    parameter real os_1 = 2.90755e-06;
+    parameter real os_2 = 7.63338e-06;
 
     real x, v_half, v_core_nominal, delta_i, r_s, g_o, v_fb, delta_i_code, v_core, tap_ratio, offset;
     integer level, slope;

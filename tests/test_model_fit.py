@@ -154,3 +154,13 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
     single.write_text(" -4.0e+01 8.2e-01\n")
     with pytest.raises(fit.FitError):
         fit.read_table(str(single))
+
+
+def test_code_pins_put_the_most_significant_bit_first():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+    import model_bench
+    lines, pins = model_bench.code_pins("s", 8, 4, "hi")
+    assert pins == ["s3", "s2", "s1", "s0"]
+    assert lines == ["rs3 hi s3 1k", "rs2 0 s2 1k", "rs1 0 s1 1k", "rs0 0 s0 1k"]
+    lines, pins = model_bench.code_pins("l", 33, 6, "hi")
+    assert [line.split()[1] for line in lines] == ["hi", "0", "0", "0", "0", "hi"]

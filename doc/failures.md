@@ -141,3 +141,7 @@ With the ADA's I_Q copy at 0.5 I_Q and the 8.6 kΩ slope unit, the ADA's least m
 ## Untrimmed output under the function row at ff_hot
 
 The level string's top was first set so that the typical corner reads as before at level code 32 (298 units). The untrimmed output at ff_hot then fell to 0.4711 V, under the 0.472 V of the function row, because V_C spreads a little more between corners than before. At 294 units it is 0.4734 V at ff_hot and 0.5213 V at ss_cold_lowrc (`signoff sim signoff/kusmo.toml startup`).
+
+## Model error at the slope code's far end
+
+The first model took V_C at the nominal slope code from the core with only the slope string on V_C, and the slope term as k_s·R_s·ΔI with ΔI measured at the nominal string voltage. It missed the transistors by 0.27 mV (tt) to 0.39 mV (ss_cold_lowrc), largest at slope code 15 near 110 °C and about 0.1 mV to 0.2 mV at every code at −40 °C (`signoff sim signoff/kusmo.toml model`, all four corners). At code 15 the string's top sits 7 steps lower than at code 8, and the output conductance of the ΔI sources (about 0.2 µS) raises ΔI by about 2 %. The model now holds FB at its nominal level and corrects ΔI by that conductance, which the bench measures on a second copy of the string held 50 mV lower. The core's fit now also carries the level string as its load, as in the reference. The largest error fell to 0.04 mV to 0.08 mV at the same corners.
