@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR16
      - A 1 µs supply step of 0.36 V moves VREF by up to 77 mV for about 2 µs.
      - Observation
-     - No change in this version. With the present core the step moves VREF by +144 mV at tt and +146 mV at ss_cold, back within 0.1 % 10.1 µs and 14.3 µs after the edge ends (``make curves`` at commit 040779d). The datasheet gives the response and the supply rejection from 10 Hz to 1 MHz at both supply ends, and tells the user to filter VDD where it can step.
+     - No change in this version. With the present core the step moves VREF by +144 mV at tt and +146 mV at ss_cold, back within 0.1 % 10.1 µs and 14.3 µs after the edge ends (``make curves`` at commit 6f1def8). The datasheet gives the response and the supply rejection from 10 Hz to 1 MHz at both supply ends, and tells the user to filter VDD where it can step.
      - ``make curves`` (bench ``supply_step``) and the sign-off's ``psrr`` runs at 1.62 V and 1.98 V, drawn in the datasheet.
    * - DR17
      - With slow ramps at 125 °C the start-up kick is nearly off and the loop starts on its own gain.
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR18
      - Output noise of about 67 µV rms from 0.1 Hz to 10 Hz at tt.
      - Observation
-     - No change. With the present circuit .noise gives 33.9 µV rms from 0.1 Hz to 10 Hz and 164.8 µV rms from 10 Hz to 1 MHz at tt, 28.2 to 43.2 µV rms and 131.1 to 214.2 µV rms over the four corners (``make curves`` at commit 040779d). The squarer's two I_P copies that feed its numerator give the largest shares at 1 kHz (about 11 % and 12 % of the noise power at tt). The datasheet gives the spectrum and both bands as an estimate from .noise.
+     - No change. With the present circuit .noise gives 33.9 µV rms from 0.1 Hz to 10 Hz and 164.8 µV rms from 10 Hz to 1 MHz at tt, 28.2 to 43.2 µV rms and 131.1 to 214.2 µV rms over the four corners (``make curves`` at commit 6f1def8). The squarer's two I_P copies that feed its numerator give the largest shares at 1 kHz (about 11 % and 12 % of the noise power at tt). The datasheet gives the spectrum and both bands as an estimate from .noise.
      - ``make curves`` (bench ``noise``), drawn in the datasheet.
    * - DR19
      - Every trimmed curve rises about 0.9 mV from 105 °C to 125 °C.

@@ -35,7 +35,7 @@ You trim each part from two readings of VREF, one at 27 °C and one at 125 °C. 
 
 ## Results
 
-The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit e62c2b8 (26 December 2026), with the core extracted from its layout and every other block as its schematic. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ss_cold, ff_hot and ss_cold_lowrc. The supply current at the other corners comes from the start-up bench of that run, where no row reads it.
+The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit 7f2d978 (26 December 2026), with the core extracted from its layout and every other block as its schematic. The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the trim procedure, the model and the curves. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The trimmed rows are taken after the procedure has set both codes at each corner. The corner ss_cold_lowrc crosses slow transistors at −40 °C and 1.62 V with low resistance and capacitance. Mismatch figures come from the 30-sample run at typical and the 12-sample runs at ss_cold, ff_hot and ss_cold_lowrc. The supply current at the other corners comes from the start-up bench of that run, where no row reads it.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|---|
@@ -50,11 +50,11 @@ The figures below come from the `signoff run signoff/kusmo.toml` of one clean-cl
 | PSRR at 1 kHz at the corner's supply, 1.62 V and 1.98 V (dB) | at least 30 | 59.6, 49.3, 60.9 | 48.2, 48.2, 59.3 | 61.3, 57.1, 61.3 | 48.1, 48.1, 63.1 |
 | Buffer phase margin into 10 pF (°) | at least 50 | 73.0 | 82.5 | 65.6 | 73.3 |
 | ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 91.8 | 95.4 | 86.8 | 87.7 |
-| Model against transistors (mV) | at most 1 | open | open | open | open |
+| Model against transistors, five code pairs, −40 °C to 125 °C (mV) | at most 1 | 0.043 | 0.043 | 0.078 | 0.051 |
 
 The supply current at typical keeps 8 % of its limit to spare, a little less than the 10 % aimed at, because I_b grew to 2.45·I_P for the slope codes.
 
-The trim with every block as its schematic (`signoff sim signoff/kusmo.toml trim --corner tt,ss_cold,ff_hot,ss_cold_lowrc --samples 0 --schematic` at commit e62c2b8) stands beside the extracted core below. The two agree to the printed digit, because the extraction adds only capacitance and the drawn diffusions of every device match the netlist's.
+The trim with every block as its schematic (`signoff sim signoff/kusmo.toml trim --corner tt,ss_cold,ff_hot,ss_cold_lowrc --samples 0 --schematic` at commit e62c2b8, whose circuit is the same) stands beside the extracted core below. The two agree to the printed digit, because the extraction adds only capacitance and the drawn diffusions of every device match the netlist's.
 
 | Trim of the nominal part | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The trim with every block as its schematic (`signoff sim signoff/kusmo.toml trim
 
 The 30 mismatch samples at typical give a trimmed error of at most 0.107 %. Their level codes run from 17 to 48 and their slope codes from 5 to 9, so every sample keeps at least 5 codes from an end of both ranges. At the extreme corners the slope codes stay inside as well, from 7 to 10 at ss_cold, 3 to 6 at ff_hot and 4 to 7 at ss_cold_lowrc, with a sigma of 0.9 to 1.0 steps. The level codes run out. They spread with a sigma of about 7 codes around a corner shift of −22 to +19 codes, so ff_hot samples 4, 6 and 9 clamp at 63 and ss_cold_lowrc sample 3 at 0. Sample 9 is left 0.969 % off after trim and sample 3 0.331 %. These rows (`vout_trim_corners` and `codes_inside_corners`) are open in `signoff/pending`, with their causes in the design review table (DR10 and DR21). The sign-off sweeps only the nominal part of each corner over temperature. `make drift` gives the TC after trim of every sample and was not run on this version.
 
-The untrimmed output's mismatch sigma and each group's share are in `doc/mismatch.md`. Over 30 samples at typical it is 8.6 mV (1.72 %), against the 0.6 % that the level range needs, and the squarer is the largest share at 5.5 mV.
+The untrimmed output's mismatch sigma over the sign-off's 30 samples at typical is 1.48 % (mean −0.37 %, from −3.30 % to +3.19 %), against the 0.6 % that the level range needs. Each group's share is in `doc/mismatch.md`, from an earlier 30-sample run on the schematic (8.6 mV, 1.72 %), where the squarer is the largest share at 5.5 mV.
 
 The project's own rows. Where a row is judged at one corner, its other columns come from `signoff sim signoff/kusmo.toml core sq --corner tt,ss_cold,ff_hot,ss_cold_lowrc --samples 0` at commit bdf6ea3, whose circuit is the same.
 
@@ -81,7 +81,9 @@ The project's own rows. Where a row is judged at one corner, its other columns c
 | Every code pin open, output change (%) | at most 0.1 | < 2e-6 | < 2e-6 | < 2e-6 | < 2e-6 |
 | Every code pin open, supply current change (µA) | at most 1 | < 2e-4 | < 2e-4 | < 2e-4 | < 2e-4 |
 
-The ADA's 12 samples at ss_cold_lowrc have a mean margin of 85.7° with a sigma of 1.75°, so four sigma below the mean is 78.7°. Another draw (`--seed 7`, `signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12` at commit bdf6ea3) gives a least of 85.2° and 82.1° four sigma below its mean. The buffer's offset sigma on that draw was 0.544 mV at commit 7486269, whose buffer is unchanged. On the same draw (`signoff sim signoff/kusmo.toml trim --corner tt --seed 7`, and `trim buf_offset --corner ss_cold,ff_hot,ss_cold_lowrc --seed 7`, at commit 92efccf) the 30 samples at typical keep a trimmed error of at most 0.100 %, with level codes 26 to 48 and slope codes 5 to 8. At the extreme corners that run trimmed 30 samples each. Their slope codes stay between 3 and 10, and 2 of the 30 samples at ff_hot clamp the level code at 63. The worse of them (sample 70007, among the 12 that the corner rows read) is left 0.377 % off. The buffer's offset sigma there is 0.517 mV to 0.597 mV. The planted fault `tests/faults/no_startup.patch`, which ties off the start-up kick, is caught by the start-up row.
+The ADA's 12 samples at ss_cold_lowrc have a mean margin of 85.7° with a sigma of 1.75°, so four sigma below the mean is 78.7°. Another draw (`--seed 7`, `signoff sim signoff/kusmo.toml ada_pm --corner ss_cold_lowrc --samples 12` at commit bdf6ea3) gives a least of 85.2° and 82.1° four sigma below its mean. The buffer's offset sigma on that draw was 0.544 mV at commit 7486269, whose buffer is unchanged. On the same draw (`signoff sim signoff/kusmo.toml trim --corner tt --seed 7`, and `trim buf_offset --corner ss_cold,ff_hot,ss_cold_lowrc --seed 7`, at commit 92efccf) the 30 samples at typical keep a trimmed error of at most 0.100 %, with level codes 26 to 48 and slope codes 5 to 8. At the extreme corners that run trimmed 30 samples each. Their slope codes stay between 3 and 10, and 2 of the 30 samples at ff_hot clamp the level code at 63. The worse of them (sample 70007, among the 12 that the corner rows read) is left 0.377 % off. The buffer's offset sigma there is 0.517 mV to 0.597 mV.
+
+Two circuit faults are planted in copies of the project by the sign-off and must be caught. `tests/faults/no_startup.patch` ties off the start-up kick and is caught by the start-up row. `tests/faults/slope_msb_inverted.patch` exchanges the gates of the slope tree's last stage, so every slope code acts with its top bit inverted. The model bench catches it at every corner, because the model, fitted from the blocks, no longer agrees with the transistors (21.5 mV at tt and 23.8 mV at ff_hot in `signoff sim signoff/kusmo.toml model --corner tt,ff_hot` on a patched copy of commit 47cbae8, whose circuit and benches are those of 7f2d978, and caught again by the CI run's fault check).
 
 `make power` at commit e62c2b8 gives the start-up from a 10 ms ramp, the recovery from a 20 µs dip to 0 V and the untrimmed output against the supply, outside the sign-off:
 
@@ -92,15 +94,17 @@ The ADA's 12 samples at ss_cold_lowrc have a mean margin of 85.7° with a sigma 
 | Untrimmed output, change from 1.62 V to 1.98 V at 27 °C (%) | 0.034 | 0.058 | 0.016 | 0.103 |
 | Untrimmed output, the same change at the corner's temperature (%) | 0.034 | 0.126 | 0.034 | 0.158 |
 
-The plots below come from commit ab0cd63, an earlier version of the circuit, and were not drawn again for this version.
+The plots below are drawn by `doc/plots.py` (`make plots`) from the CI run at commit 7f2d978, and the datasheet has the others.
 
 ![Trimmed output against temperature](doc/vref_temperature.png)
 
 ![Power-up](doc/startup.png)
 
-The plots are made by `doc/plots.py` from a sign-off run (`make plots`).
+The clean-clone run of `.ci/run` at commit 7f2d978, which draws the core, runs the unit tests and both sign-offs, took 19.7 minutes on 8 cores with nothing else running. The trim bench takes about 3 minutes for a corner's nominal part and about 45 s for a mismatch sample, and the model bench 5 to 6 minutes a corner.
 
-The clean-clone run of `.ci/run` at commit e62c2b8, which draws the core, runs the unit tests and both sign-offs, took 12.6 minutes on 8 cores with nothing else running. The trim bench takes about 3 minutes for a corner's nominal part and about 45 s for a mismatch sample.
+## Model
+
+`model/kusmo.va` is a Verilog-A model of the whole reference for OpenVAF, with the pins of `kusmo`. It gives VREF from the temperature and both codes through the circuit's own terms: the core output at the nominal slope code, the slope string's k_s·R_s·ΔI with the output conductance of the ΔI sources, the level tap ratio (R_0 + k_l·R_u)/R_tot and the buffer's offset. `make model` compiles it into `build/model/kusmo.osdi`. The model bench, `benches/model_bench.py`, fits its parameters at each corner from simulations of the blocks alone and compares it with the whole reference as transistors at five code pairs every 15 °C from −40 °C to 125 °C. The fit is `model/fit.py`, with its tests in `tests/test_model_fit.py`, and `tests/test_model_va.py` checks the compiled model against its equations. The model's defaults are the typical fit of the CI run at commit 7f2d978.
 
 ### Crossings
 
@@ -129,7 +133,7 @@ Matched groups are common-centroid arrays with a dummy at each end of every row:
 
 `signoff/kusmo_core.toml` holds the core's DRC, LVS and TC with the core extracted, and plants one layout fault (the cascode gate of device w left on TOP), which LVS must catch. `signoff/kusmo.toml` lists the core with its layout, so every row there simulates the extracted core. Inner nets of the core then carry flattened names (`xdut.xcore.xwip_vk` for `xwip/VK`), and device currents are read from replicas in the testbench.
 
-The same clean-clone run at commit e62c2b8 ended `signoff run signoff/kusmo_core.toml` with SIGNOFF PASS (DRC in KLayout and Magic, LVS, the planted fault and `tc_extracted` at every corner) in about 3 minutes.
+The same clean-clone run at commit 7f2d978 ended `signoff run signoff/kusmo_core.toml` with SIGNOFF PASS (DRC in KLayout and Magic, LVS, the planted fault and `tc_extracted` at every corner) in about 3 minutes.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -143,7 +147,7 @@ The picture is made by `make layout-plot` (`doc/layout_plot.py`, KLayout).
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and the project's sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and this version ends OPEN.
+You need ngspice, OpenVAF, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest and numpy (matplotlib for the plots), and the project's sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and this version ends OPEN.
 
 | Command | What it does |
 |---|---|
@@ -154,7 +158,9 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and th
 | `make mismatch` | each group's share of the untrimmed output's mismatch sigma, 30 samples at typical on the schematic |
 | `make power` | power-up from a 10 ms ramp at ss_cold and ff_hot, and recovery from a 20 µs dip to 0 V at tt and ss_cold, and the untrimmed output against the supply |
 | `make drift` | the TC after trim of every mismatch sample, 30 at typical and 12 at each extreme corner |
-| `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
+| `make model` | compiles the Verilog-A model into `build/model/kusmo.osdi` |
+| `make curves` | the supply step at tt and ss_cold and the output noise at every corner, outside the sign-off |
+| `make plots` | the datasheet plots from the last sign-off run and `make curves` (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 | `make layout` | draws the core into `build/layout/kusmo_core.gds` |
 | `make layout-plot` | draws the core and writes the picture `doc/kusmo_core_layout.png` |
@@ -168,10 +174,11 @@ CI runs `.ci/run`, which installs what it needs, draws the core and runs `make t
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `kusmo.spice`; `kusmo_level.spice` is generated by `gen_level.py` |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
 | `trim/` | the trim procedure and its characterisation configuration |
+| `model/` | the Verilog-A model and the fit of its parameters |
 | `layout/` | the Magic script that draws the core |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the stored test case and the planted faults |
-| `doc/` | the design review table, the design failures met on the way, the mismatch shares, the attempts at missed rows and the core layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design failures met on the way, the mismatch shares, the attempts at missed rows and the core layout picture |
 
 ## Departures from the plan
 

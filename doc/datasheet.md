@@ -31,11 +31,43 @@ Every figure below was simulated with 10 pF on VREF and with each code pin drive
 
 Every figure is a simulation in ngspice with the SKY130 models. "Extracted" means that the core (extractor, weak-inversion device, resistors R_K and R_K' and the asymmetric amplifier) was simulated from its drawn layout with capacitance extracted, and every other block from its schematic with estimated wire loads. The corners are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C), ff_hot (fast, 1.98 V, 125 °C) and ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C). Min and max are taken over these corners, and where a mismatch run is named, over its samples as well. The runs are:
 
-- **CI** — `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit CI_COMMIT, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
-- **curves** — `make curves` (supply step and noise) at commit 040779d, core extracted, whose circuit is the same.
+- **CI** — `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit 7f2d978, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
+- **curves** — `make curves` (supply step and noise) at commit 6f1def8, core extracted, whose circuit is the same.
 - **power** — `make power` at commit e62c2b8, core extracted, whose circuit is the same.
+- **model** — the model's own equations with the defaults of `model/kusmo.va`, the typical fit of the CI run.
 
-DATASHEET_TABLE
+| Parameter | Conditions | Min | Typ | Max | Unit | Run, kind |
+|---|---|---|---|---|---|---|
+| Output voltage after trim | 27 °C, nominal part of each corner | 0.49986 | 0.49986 | 0.50029 | V | CI, extracted |
+| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.057 (sigma) | 0.107 | % | CI, extracted |
+| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.969 | % | CI, extracted |
+| TC after trim, box method | −40 °C to 125 °C, nominal part | 11.9 | 13.8 | 19.7 | ppm/°C | CI, extracted |
+| Output before trim | level 32, slope 8, 27 °C at tt, each corner's own temperature elsewhere | 0.4734 | 0.4976 | 0.5213 | V | CI, extracted |
+| Output before trim, mismatch | 30 samples at tt, 27 °C | −3.30 | −0.37 (mean), 1.48 (sigma) | +3.19 | % | CI, extracted |
+| Level step | tap ratio a code | | 0.200 | | % | model |
+| Level range | codes 0 to 63, against code 32 | −6.4 | | +6.2 | % | model |
+| Slope step | change of V(125 °C) − V(27 °C) a code, at tt | | −1.44 | | mV | model |
+| Supply change, trimmed part | 1.62 V to 1.98 V at 27 °C | 0.032 | 0.040 | 0.113 | % | CI, extracted |
+| PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 48.1 | 59.6 | 63.1 | dB | CI, extracted |
+| PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 400 kHz | 9.6 | | 12.5 | dB | CI, extracted |
+| Supply current | settled after power-up | 22.0 | 27.6 | 36.9 | µA | CI, extracted |
+| Start-up, within 1 % | after a 10 µs ramp ends | 3.7 | 14.8 | 25.5 | µs | CI, extracted |
+| Start-up, within 1 % | after a 1 µs ramp ends, ss_cold and ff_hot | 9.0 | | 25.5 | µs | CI, extracted |
+| Start-up, 10 ms ramp | ss_cold and ff_hot | | settled before the ramp ends | | | power, extracted |
+| Recovery from a 20 µs dip to 0 V, within 1 % | after VDD returns, tt and ss_cold | | 17.3 | 25.9 | µs | power, extracted |
+| Output noise | 0.1 Hz to 10 Hz, .noise estimate | 28.2 | 33.9 | 43.2 | µV rms | curves, extracted |
+| Output noise | 10 Hz to 1 MHz, .noise estimate | 131.1 | 164.8 | 214.2 | µV rms | curves, extracted |
+| Output noise density | 1 kHz, .noise estimate | 413 | 483 | 598 | nV/√Hz | curves, extracted |
+| Supply step response, peak | 1.62 V to 1.98 V in 1 µs, tt and ss_cold | | +144.3 | +146.0 | mV | curves, extracted |
+| Supply step response, within 0.1 % | after the rising edge ends, tt and ss_cold | | 10.1 | 14.3 | µs | curves, extracted |
+| Buffer phase margin | 10 pF | 65.6 | 73.0 | 82.5 | ° | CI, extracted |
+| Core amplifier phase margin | least of slope codes 0, 8 and 15 | 86.8 | 91.8 | 95.4 | ° | CI, extracted |
+| Core amplifier phase margin, mismatch | 12 samples at ss_cold_lowrc | 82.6 | | | ° | CI, extracted |
+| Buffer offset, mismatch | 30 samples at tt | | 0.572 (sigma) | | mV | CI, extracted |
+| Output change, every code pin open | against the nominal codes driven | | | 1.3e-6 | % | CI, extracted |
+| Model against transistors | −40 °C to 125 °C, five code pairs | 0.043 | 0.043 | 0.078 | mV | CI, extracted |
+
+Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
 
 The supply current is that of the whole reference at the corner's supply after power-up. At ff_hot it rises to 36.9 µA, because the PTAT bias currents grow with temperature.
 
@@ -72,7 +104,12 @@ nref vdd 0 vref lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 kusmo_tt
 
 The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and a copy held 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
 
-MODEL_TABLE
+| Corner | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|
+| Largest \|model − transistors\| (mV) | 0.043 | 0.043 | 0.078 | 0.051 |
+| Where (level, slope, temperature) | 0, 0, 125 °C | 63, 15, −40 °C | 0, 0, 125 °C | 0, 0, 125 °C |
+
+The figures come from the CI run, with the core extracted. The bench took 5 to 6 minutes a corner in the CI run, most of it in the transistor reference.
 
 ## Curves
 
@@ -86,7 +123,7 @@ Untrimmed and trimmed output of the 30 mismatch samples at tt, at 27 °C (CI):
 
 ![Mismatch spread](vref_mismatch.png)
 
-Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes (CI). The rejection is flat at 48 dB to 89 dB up to about 1 kHz and falls to its least, 10 dB to 13 dB, near 400 kHz:
+Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes (CI). The rejection is flat at 48 dB to 89 dB up to about 1 kHz and falls to its least, 9.6 dB to 12.5 dB, near 400 kHz:
 
 ![Supply rejection](psrr.png)
 
