@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import measure  # noqa: E402
 import trim_bench  # noqa: E402
 from model import fit  # noqa: E402
 
@@ -36,7 +37,7 @@ def code_pins(prefix, code, bits, high):
     return lines, pins
 
 
-def deck(title, header, netlist, body, probes, data):
+def deck(title, header, netlist, body, probes, data, then=()):
     lines = [f"model bench: {title}",
              f".include {header}",
              f".include {netlist}",
@@ -48,6 +49,7 @@ def deck(title, header, netlist, body, probes, data):
               "set wr_singlescale",
               SWEEP,
               f"wrdata {data} " + " ".join(probes),
+              *then,
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -68,17 +70,16 @@ def core_deck(header, netlist):
 
 
 def slope_deck(header, netlist, v_core):
-    """Slope string at its last tap, V_C held by a source, and a copy held lower."""
+    """Slope string at its last tap, V_C held by a source, then held lower."""
     codes, pins = code_pins("s", SLOPE_STEPS, 4, "hi")
-    pins = " ".join(reversed(pins))
     body = codes + ["xptat vdd 0 vbp vbn kusmo_ptat",
                     "xsq vdd 0 vbp iq vbd kusmo_sq",
                     f"vc vc 0 {v_core:.6f}",
-                    f"xslope vdd 0 vbp vbd vc fb {pins} kusmo_slope",
-                    f"vcl vcl 0 {v_core - LOWERED_BY:.6f}",
-                    f"xslopel vdd 0 vbp vbd vcl fbl {pins} kusmo_slope",
+                    "xslope vdd 0 vbp vbd vc fb " + " ".join(reversed(pins)) + " kusmo_slope",
                     ".nodeset v(vbn)=0.45"]
-    return deck("slope string", header, netlist, body, ["v(fb)-v(vc)", "i(vc)", "i(vcl)"], "slope.dat")
+    # the same devices again, so that the change is the conductance alone
+    lowered = [f"alter vc dc={v_core - LOWERED_BY:.6f}", SWEEP, "wrdata slope_lowered.dat i(vc)"]
+    return deck("slope string", header, netlist, body, ["v(fb)-v(vc)", "i(vc)"], "slope.dat", lowered)
 
 
 def level_deck(header, netlist, v_core):
@@ -127,8 +128,8 @@ def model_deck(card):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, vdd):
-    """Run one deck in batch and return its data columns."""
+def run(folder, name, text, vdd, count):
+    """Run one deck in batch and return the sweep and its `count` data columns."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("{vdd}", f"{vdd}"))
@@ -138,13 +139,13 @@ def run(folder, name, text, vdd):
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=1800)
     with open(log) as handle:
-        for line in handle:
-            lowered = line.lower()
-            if "error" in lowered or "no convergence" in lowered or "singular" in lowered:
-                raise trim_bench.SimulationError(f"{name}: {line.strip()}")
+        bad = trim_bench.failure(handle)
+    if bad:
+        raise trim_bench.SimulationError(f"{name}: {bad}")
     if result.returncode != 0:
         raise trim_bench.SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    return fit.read_table(os.path.join(folder, f"{name}.dat"))
+    scale, *columns = measure.read_columns(os.path.join(folder, f"{name}.dat"), count + 1)
+    return scale, columns
 
 
 def reference_curves(folder, header, netlist, vdd):
@@ -152,7 +153,7 @@ def reference_curves(folder, header, netlist, vdd):
     deck_path = os.path.join(folder, "reference.sp")
     with open(deck_path, "w") as handle:
         handle.write(trim_bench.deck_text(header, netlist))
-    spice = trim_bench.Ngspice(deck_path, folder)
+    spice = trim_bench.Ngspice(deck_path, folder, "reference.log")
     curves = {}
     try:
         part = trim_bench.Part(spice, vdd)
@@ -175,6 +176,11 @@ def main():
         raise SystemExit("error: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
     if not os.path.isfile(OSDI):
         raise SystemExit(f"error: {OSDI} is missing, run make model first")
+
+    # Each block deck draws its own mismatch, unlike the whole reference's, so
+    # a mismatch sample has no single part for the model to describe.
+    if os.environ.get("SIGNOFF_SEED"):
+        raise SystemExit("error: the model describes the nominal part of a corner, not a mismatch sample")
     vdd = float(vdd)
 
     # sweep the reference beside the block runs
@@ -190,22 +196,25 @@ def main():
     worker.start()
 
     # fit the blocks
-    temps, (v_core,) = run(folder, "core", core_deck(header, netlist), vdd)
+    temps, (v_core,) = run(folder, "core", core_deck(header, netlist), vdd, 1)
     core = fit.poly_fit("core", temps, v_core, fit.CORE_DEGREE)
     v_core_room = float(fit.poly_value(core, fit.T_REF))
 
-    temps, (string_v, delta_i, delta_i_lowered) = run(folder, "slope", slope_deck(header, netlist, v_core_room), vdd)
+    temps, (string_v, delta_i) = run(folder, "slope", slope_deck(header, netlist, v_core_room), vdd, 2)
+    lowered_temps, delta_i_lowered = measure.read_columns(os.path.join(folder, "slope_lowered.dat"), 2)
+    if lowered_temps != temps:
+        raise fit.FitError("the lowered slope sweep has other temperatures")
     slope = fit.fit_slope(temps, string_v, delta_i, SLOPE_STEPS)
     conductance = fit.fit_conductance(temps, delta_i, delta_i_lowered, LOWERED_BY)
 
-    temps, ratios = run(folder, "level", level_deck(header, netlist, v_core_room), vdd)
+    temps, ratios = run(folder, "level", level_deck(header, netlist, v_core_room), vdd, len(LEVEL_CODES))
     level = fit.fit_level(LEVEL_CODES, [sum(r) / len(r) for r in ratios])
     print("level ratio spread over temperature: "
           + ", ".join(f"{code}: {max(r) - min(r):.2e}" for code, r in zip(LEVEL_CODES, ratios)),
           file=sys.stderr)
 
     v_tap = v_core_room * (level["r_0"] + 32 * level["r_u"]) / level["r_tot"]
-    temps, (offset,) = run(folder, "buffer", buffer_deck(header, netlist, v_tap), vdd)
+    temps, (offset,) = run(folder, "buffer", buffer_deck(header, netlist, v_tap), vdd, 1)
     offset = fit.poly_fit("buffer offset", temps, offset, fit.OFFSET_DEGREE)
 
     values = fit.parameters(core, slope, conductance, level, offset)
@@ -215,7 +224,7 @@ def main():
     print(card, file=sys.stderr)
 
     # model against transistors
-    temps, columns = run(folder, "model", model_deck(card), vdd)
+    temps, columns = run(folder, "model", model_deck(card), vdd, len(CODE_PAIRS))
     model = {codes: {round(t, 3): v for t, v in zip(temps, column)}
              for codes, column in zip(CODE_PAIRS, columns)}
     worker.join()
@@ -235,6 +244,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trim_bench.SimulationError, fit.FitError, subprocess.TimeoutExpired) as error:
+    except (trim_bench.SimulationError, measure.MeasureError, fit.FitError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

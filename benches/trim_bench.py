@@ -44,15 +44,24 @@ def deck_text(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def failure(lines):
+    """The first line of ngspice output that voids a run, or None."""
+    for line in lines:
+        lowered = line.lower()
+        if "error" in lowered or "no convergence" in lowered or "singular" in lowered:
+            return line.strip()
+    return None
+
+
 class Ngspice:
     """One ngspice process in pipe mode, so a mismatch sample lasts the whole trim."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log="trim.log"):
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         bufsize=1)
         self.lines = queue.Queue()
-        self.log = open(os.path.join(folder, "trim.log"), "w")
+        self.log = open(os.path.join(folder, log), "w")
         threading.Thread(target=self._pump, daemon=True).start()
         self.marker = 0
         self.command("set num_threads=1")
@@ -80,10 +89,9 @@ class Ngspice:
             if line.strip() == mark:
                 break
             output.append(line)
-        for line in output:
-            lowered = line.lower()
-            if "error" in lowered or "no convergence" in lowered or "singular" in lowered:
-                raise SimulationError(f"{text!r}: {line.strip()}")
+        bad = failure(output)
+        if bad:
+            raise SimulationError(f"{text!r}: {bad}")
         return output
 
     def value(self, text, name):

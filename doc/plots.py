@@ -219,7 +219,7 @@ def model_errors(folder):
     """|model - transistors| in mV at each reference temperature, largest of the code pairs."""
     data = columns(folder / "model.dat", 1 + len(model_bench.CODE_PAIRS))
     model = {codes: dict(zip(data[0], column)) for codes, column in zip(model_bench.CODE_PAIRS, data[1:])}
-    log = folder / "trim.log"
+    log = folder / "reference.log"
     if not log.is_file():
         raise SystemExit(f"error: {log}: no such file")
     tables = sweep_tables(log)

@@ -1,7 +1,6 @@
 """Model parameter fit"""
 
 import math
-import os
 
 import numpy
 
@@ -39,31 +38,6 @@ def checked(name, temps, values, least):
     if len(set(temps.tolist())) != temps.size:
         raise FitError(f"{name}: a temperature is repeated")
     return temps, values
-
-
-def read_table(path):
-    """Read an ngspice wrdata file with one scale: (scale, [columns])."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if len(row) < 2 or (rows and len(row) != len(rows[0])):
-                raise FitError(f"{path}:{number}: {len(row)} fields")
-            if not all(math.isfinite(value) for value in row):
-                raise FitError(f"{path}:{number}: not finite")
-            rows.append(row)
-    if len(rows) < 2:
-        raise FitError(f"{path}: fewer than two rows")
-    columns = list(zip(*rows))
-    return list(columns[0]), [list(column) for column in columns[1:]]
 
 
 def poly_fit(name, temps, values, degree):

@@ -131,31 +131,6 @@ def test_poly_fit_refuses_bad_data():
         fit.poly_fit("missing", TEMPS, None, 2)
 
 
-def test_read_table(tmp_path):
-    path = tmp_path / "block.dat"
-    path.write_text(" -4.0e+01 8.2e-01 1.0e-07\n 2.7e+01 8.21e-01 0.0e+00\n")
-    scale, columns = fit.read_table(str(path))
-    assert scale == [-40.0, 27.0]
-    assert columns == [[0.82, 0.821], [1e-07, 0.0]]
-
-
-def test_read_table_refuses_missing_and_garbled_files(tmp_path):
-    with pytest.raises(fit.FitError):
-        fit.read_table(str(tmp_path / "none.dat"))
-    garbled = tmp_path / "garbled.dat"
-    garbled.write_text(" -4.0e+01 8.2e-01\n 2.7e+01 nonsense\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(str(garbled))
-    ragged = tmp_path / "ragged.dat"
-    ragged.write_text(" -4.0e+01 8.2e-01 1\n 2.7e+01 8.2e-01\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(str(ragged))
-    single = tmp_path / "single.dat"
-    single.write_text(" -4.0e+01 8.2e-01\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(str(single))
-
-
 def test_code_pins_put_the_most_significant_bit_first():
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
     import model_bench

@@ -10,7 +10,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import fit  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "kusmo.osdi")
 SOURCE = os.path.join(ROOT, "model", "kusmo.va")
@@ -60,7 +62,8 @@ def simulate(folder, pins):
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    return fit.read_table(str(folder / "model.dat"))
+    scale, *columns = measure.read_columns(str(folder / "model.dat"), len(pins) + 1)
+    return scale, columns
 
 
 def code_fractions(level, slope, high=1.0, low=0.0):

@@ -1,6 +1,8 @@
 """Trim procedure tests"""
 
 import math
+import os
+import sys
 
 import pytest
 
@@ -189,3 +191,11 @@ def test_best_box_picks_the_least_in_either_order():
     assert trim.best_box_chord(temps, [flat, tilted], [3, 9])[1] == 3
     assert trim.best_box_chord(temps, [tilted, flat], [9, 3])[1] == 3
     assert not math.isnan(trim.best_box_chord(temps, [flat], [1])[0])
+
+
+def test_failure_finds_the_line_that_voids_a_run():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+    import trim_bench
+    assert trim_bench.failure(["Index temp v(vref)", "0 27 0.5"]) is None
+    assert trim_bench.failure(["ok", "Warning: singular matrix:  check node x"]) == "Warning: singular matrix:  check node x"
+    assert trim_bench.failure(["doAnalyses: TRAN:  Timestep too small", "Error: no convergence"]) == "Error: no convergence"

@@ -104,7 +104,7 @@ The clean-clone run of `.ci/run` at commit 7f2d978, which draws the core, runs t
 
 ## Model
 
-`model/kusmo.va` is a Verilog-A model of the whole reference for OpenVAF, with the pins of `kusmo`. It gives VREF from the temperature and both codes through the circuit's own terms: the core output at the nominal slope code, the slope string's k_s·R_s·ΔI with the output conductance of the ΔI sources, the level tap ratio (R_0 + k_l·R_u)/R_tot and the buffer's offset. `make model` compiles it into `build/model/kusmo.osdi`. The model bench, `benches/model_bench.py`, fits its parameters at each corner from simulations of the blocks alone and compares it with the whole reference as transistors at five code pairs every 15 °C from −40 °C to 125 °C. The fit is `model/fit.py`, with its tests in `tests/test_model_fit.py`, and `tests/test_model_va.py` checks the compiled model against its equations. The model's defaults are the typical fit of the CI run at commit 7f2d978.
+`model/kusmo.va` is a Verilog-A model of the whole reference for OpenVAF, with the pins of `kusmo`. It gives VREF from the temperature and both codes through the circuit's own terms: the core output at the nominal slope code, the slope string's k_s·R_s·ΔI with the output conductance of the ΔI sources, the level tap ratio (R_0 + k_l·R_u)/R_tot and the buffer's offset. `make model` compiles it into `build/model/kusmo.osdi`. The model bench, `benches/model_bench.py`, fits its parameters at each corner from simulations of the blocks alone and compares it with the whole reference as transistors at five code pairs every 15 °C from −40 °C to 125 °C. The fit is `model/fit.py`, with its tests in `tests/test_model_fit.py`, and `tests/test_model_va.py` checks the compiled model against its equations. The model's defaults are the typical fit of the CI run at commit 7f2d978. The model has no mismatch: a fit describes the nominal part of one corner, and the bench refuses a mismatch sample, whose block decks would each draw other mismatch than the whole reference.
 
 ### Crossings
 

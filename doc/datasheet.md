@@ -88,7 +88,7 @@ The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners al
 
 ## Behavioural model
 
-`model/kusmo.va` is a Verilog-A model of the reference for system simulation. It gives VREF from the temperature and both codes, and has the same pins in the same order as the subcircuit `kusmo` in `ip/kusmo.spice`. It reads each code pin against VDD/2. It holds no dynamics, supply dependence, noise or supply current, so use the transistor netlist where those matter.
+`model/kusmo.va` is a Verilog-A model of the reference for system simulation. It gives VREF from the temperature and both codes, and has the same pins in the same order as the subcircuit `kusmo` in `ip/kusmo.spice`. It reads each code pin against VDD/2. It holds no dynamics, supply dependence, noise, supply current or mismatch, so use the transistor netlist where those matter. A fit describes the nominal part of one corner. The bench refuses a mismatch sample, because each of its block decks would draw other mismatch than the whole reference.
 
 The model follows the circuit's equations. The core output at the nominal slope code, V_C,nom(T), is a polynomial in temperature. The amplifier holds its feedback tap at V_FB = V_C,nom + 8·R_s·ΔI, and at slope code k_s the string drops k_s·R_s·ΔI(k_s) from there to V_C, where ΔI = I_P − I_D is the current that the slope string carries and R_s its unit resistance. ΔI(k_s) includes the change that the output conductance of its sources gives when the string's top moves with the code. The level tap then gives V_L = V_C·(R_0 + k_l·R_u)/R_tot, and the buffer adds its offset.
 
@@ -102,7 +102,7 @@ pre_osdi build/model/kusmo.osdi
 nref vdd 0 vref lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 kusmo_tt
 ```
 
-The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and a copy held 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
+The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
 
 | Corner | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|

@@ -145,3 +145,7 @@ The level string's top was first set so that the typical corner reads as before 
 ## Model error at the slope code's far end
 
 The first model took V_C at the nominal slope code from the core with only the slope string on V_C, and the slope term as k_s·R_s·ΔI with ΔI measured at the nominal string voltage. It missed the transistors by 0.27 mV (tt) to 0.39 mV (ss_cold_lowrc), largest at slope code 15 near 110 °C and about 0.1 mV to 0.2 mV at every code at −40 °C (`signoff sim signoff/kusmo.toml model`, all four corners). At code 15 the string's top sits 7 steps lower than at code 8, and the output conductance of the ΔI sources (about 0.2 µS) raises ΔI by about 2 %. The model now holds FB at its nominal level and corrects ΔI by that conductance, which the bench measures on a second copy of the string held 50 mV lower. The core's fit now also carries the level string as its load, as in the reference. The largest error fell to 0.04 mV to 0.08 mV at the same corners.
+
+## Model bench on a mismatch sample
+
+Run on three mismatch samples at tt (a scratch row with `samples = 3`, `--seed 7`), the model bench stopped on two of them, because the conductance of the ΔI sources came out negative, and missed by 4.08 mV on the third. The conductance was taken from two copies of the slope string, whose mismatch between them is far larger than the 50 mV change it measures, and every block deck draws its mismatch for its own devices, not for those of the whole reference. The conductance is now taken from the one string, swept a second time with V_C 50 mV lower. The model describes the nominal part of a corner, and the bench stops with an error on a mismatch sample.
