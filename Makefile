@@ -14,7 +14,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: sim test unit signoff model layout layout-plot characterise crossings mismatch power drift curves level plots clean
 
 # typical corner: power-up and trim of the whole reference
-sim:
+sim: layout model
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
@@ -24,7 +24,7 @@ test: unit signoff
 unit: model
 	$(PYTHON) -m pytest -v tests
 
-signoff: model
+signoff: layout model
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \

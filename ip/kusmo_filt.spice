@@ -22,11 +22,14 @@ xcff VF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmsw VL FAST VF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timer, a small I_P copy charging a MIM capacitor
+* A stack of five long units carries about I_P/200, so the switch opens some
+* 40 us after the supply comes up at typical, once V_C has settled.
 xmta TM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtb TM2 VBP TM1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtc TM3 VBP TM2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtd TMR VBP TM3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xct TMR VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xmtd TM4 VBP TM3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmte TMR VBP TM4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xct TMR VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * switch drive, high until the timer node crosses mid-rail
 xmin FAST TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
