@@ -1,22 +1,34 @@
-buf_pm: kusmo_buf phase margin into 10 pF, loop broken at INN
-* The follower loop OUT -> INN is closed for DC through a very large inductor
-* and opened for AC: the AC source drives INN through a very large capacitor.
-* T = -v(out)/v(inn) is the loop gain with the feedback's sign included: its
-* phase starts near 0 deg at low frequency for negative feedback, and the
-* phase margin is 180 deg + phase(T) where |T| first falls through 0 dB.
+buf_pm: kusmo_buf phase margin into 10 pF, fed from the level tap through the filter, loop broken at INN
+* The follower loop OUT to INN is closed for DC through a very large inductor
+* and opened for AC, where the injection drives INN through a very large
+* capacitor. T = -v(out)/v(inn) carries the feedback's sign, so its phase is
+* near 0 deg at low frequency for negative feedback; benches/measure.py checks
+* that sign and takes the margin at the first 0 dB crossing.
 .include ip/kusmo_ptat.spice
+.include ip/kusmo_level.spice
+.include ip/kusmo_filt.spice
 .include ip/kusmo_buf.spice
 
 vdd vdd 0 {vdd}
 xp vdd 0 vbp vbn kusmo_ptat
-xb vdd 0 vbp inp inn out kusmo_buf
 
-* input: 0.5 V DC through the level string and tree's source impedance,
-* about 50 kohm of res_high_po with its parasitics to the substrate, and a wire
-vin vsrc 0 {vin}
-.param vin=0.5
-xrs vsrc inp 0 sky130_fd_pr__res_high_po w=0.35 l=50
-cwin inp 0 10f
+* V_C that puts tap 32 (500 of 825 units) at 0.5 V
+vc vc 0 {vc}
+.param vc=0.825
+
+* level code 32 through 1 kohm
+vhi hi 0 {vdd}
+rl5 hi l5 1k
+rl4 0 l4 1k
+rl3 0 l3 1k
+rl2 0 l2 1k
+rl1 0 l1 1k
+rl0 0 l0 1k
+
+* source as in the product: level tap, then the filter with its timer run out
+xl vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
+xf vdd 0 vbp vl vf kusmo_filt
+xb vdd 0 vbp vf inn out kusmo_buf
 
 * load: the converter's 10 pF, and the wire to it
 cl out 0 10p
@@ -27,33 +39,17 @@ lbrk out inn 1e9
 cinj inj inn 1
 vinj inj 0 dc 0 ac 1
 
+* steer the operating point away from the beta multiplier's zero state
+.nodeset v(vbn)=0.45
+
 .control
 set num_threads=1
 op
 echo "vout_op = $&v(out)"
+echo "vf_op = $&v(vf)"
 ac dec 40 0.1 1e9
-let t = -v(out)/v(inn)
-let t_db = db(t)
-let t_ph = 180/pi*cph(t)
-* the sign check: a negative-feedback loop gain has about 0 deg at low frequency
-let ph0 = t_ph[0]
-if abs(ph0) > 45
-  echo "error: low-frequency loop phase $&ph0 deg, not a negative-feedback loop"
-  quit 1
-end
-let ugf_hz = -1
-meas ac ugf_hz when t_db=0 fall=1
-if ugf_hz < 0
-  echo "error: no unity-loop-gain crossover"
-  quit 1
-end
-meas ac ph_ugf find t_ph at=ugf_hz
-let pm = 180 + ph_ugf
-let ugf_k = ugf_hz/1e3
-let a0 = t_db[0]
-echo "pm_deg = $&pm"
-echo "ugf_khz = $&ugf_k"
-echo "a0_db = $&a0"
+let loop = -v(out)/v(inn)
+wrdata buf_pm.dat loop
 quit 0
 .endc
 .end

@@ -124,6 +124,33 @@ def rejection_db(freqs, response, at):
     raise MeasureError(f"{at} Hz is outside the sweep")
 
 
+def least_rejection(freqs, response, low, high):
+    """Least supply rejection in dB from `low` to `high` Hz, and its frequency.
+
+    Between points the response is straight on log axes, so its largest
+    value, and the least rejection, falls on a point of the sweep.
+    """
+    if len(freqs) != len(response) or len(freqs) < 2:
+        raise MeasureError("frequency and response points differ in count")
+    if any(right <= left for left, right in zip(freqs, freqs[1:])):
+        raise MeasureError("the frequencies do not rise")
+    # ngspice's decade sweep can stop a hair short of its end
+    if freqs[0] > low * (1 + 1e-6) or freqs[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep does not cover {low:g} to {high:g} Hz")
+    band = [(f, abs(r)) for f, r in zip(freqs, response) if low * (1 - 1e-6) <= f <= high * (1 + 1e-6)]
+    if any(gain <= 0 for _, gain in band):
+        raise MeasureError("zero response")
+    freq, gain = max(band, key=lambda point: point[1])
+    return -20 * math.log10(gain), freq
+
+
+def least_named(values):
+    """Name and value of the least of a {name: value} table."""
+    if not values:
+        raise MeasureError("nothing to choose the least from")
+    return min(values.items(), key=lambda item: item[1])
+
+
 def best_line_box(temps, volts):
     """Least (max - min) of volts - s * temps over every slope s, and that slope."""
     if len(temps) != len(volts) or len(temps) < 3:
@@ -266,6 +293,35 @@ def step_response(times, values, start, end, stop, band):
     return peak, settle_time(*zip(*after), end, final, band)
 
 
+def kick_response(times, values, charge, start, before=1e-6, after=2e-6, flat=30e-6):
+    """Dip, level and final value around a charge kick at `start`.
+
+    The level is the mean over `before` seconds ahead of the kick, and the
+    final value the mean over the record's last `after` seconds. Both must
+    hold within `flat` volts, and the kicked capacitor `charge` must sit near
+    0 V before the kick and at the output at the end, or the figures would
+    belong to no kick. Returns (dip below the level, level, final value).
+    """
+    if len(times) != len(values) or len(times) != len(charge):
+        raise MeasureError("the record's columns differ in length")
+    if not (times[0] < start - before and start < times[-1] - after):
+        raise MeasureError("the record does not cover the windows before and after the kick")
+    head = sum(time < start for time in times)
+    level = final_value(times[:head], values[:head], before)
+    final = final_value(times, values, after)
+    for name, reference, low, high in (("before the kick", level, start - before, start),
+                                       ("at the end of its record", final, times[-1] - after, times[-1])):
+        spread = max(abs(v - reference) for t, v in zip(times, values) if low <= t < high)
+        if spread > flat:
+            raise MeasureError(f"the output is not settled {name} ({spread * 1e6:.0f} uV from its mean)")
+    if max(abs(c) for t, c in zip(times, charge) if start - before <= t < start) > 0.01 * abs(level):
+        raise MeasureError("the kick capacitor is not discharged before the kick")
+    if abs(charge[-1] - final) > 0.01 * abs(final):
+        raise MeasureError("the kick capacitor does not reach the output")
+    dip = level - min(v for t, v in zip(times, values) if t >= start)
+    return dip, level, final
+
+
 def main(argv):
     """Print figures from a bench's data file."""
     if len(argv) < 3:
@@ -284,6 +340,7 @@ def main(argv):
         print(f"vref_v = {final:.6f}")
         print(f"t_settle_us = {settle * 1e6:.3f}")
         print(f"idd_ua = {abs(idd) * 1e6:.4f}")
+        print(f"vref_peak_v = {max(vref):.6f}")
     elif kind == "loop":
         prefix = argv[3] if len(argv) > 3 else ""
         columns = read_columns(path, 3)
@@ -292,6 +349,19 @@ def main(argv):
         margin, crossing = phase_margin(freqs, loop)
         print(f"{prefix}pm_deg = {margin:.2f}")
         print(f"{prefix}ugf_khz = {crossing / 1e3:.3f}")
+    elif kind == "loads":
+        # argv: loads NAME LOAD [LOAD ...]; files NAME_LOAD, one loop each
+        margins = {}
+        for load in argv[3:]:
+            columns = read_columns(os.path.join(folder, f"{argv[2]}_{load}"), 3)
+            loop = [complex(re, im) for re, im in zip(columns[1], columns[2])]
+            margin, crossing = phase_margin(columns[0], loop)
+            print(f"pm_deg_{load} = {margin:.2f}")
+            print(f"ugf_khz_{load} = {crossing / 1e3:.3f}")
+            margins[load] = margin
+        load, least = least_named(margins)
+        print(f"least margin into {load}")
+        print(f"pm_load_deg = {least:.2f}")
     elif kind == "core":
         # op currents are written with the scale first, each as a pair of columns
         currents = read_columns(os.path.join(folder, "core_op.dat"), 12, min_rows=1)
@@ -316,6 +386,9 @@ def main(argv):
         columns = read_columns(path, 3)
         response = [complex(a, b) for a, b in zip(columns[1], columns[2])]
         print(f"psrr_1k_db = {rejection_db(columns[0], response, 1e3):.2f}")
+        least, freq = least_rejection(columns[0], response, 10, 1e6)
+        print(f"psrr_min_db = {least:.2f}")
+        print(f"psrr_min_hz = {freq:.1f}")
     elif kind == "noise":
         # argv: noise SWEEP [ROW], the row holding every generator at 1 kHz
         freqs, density = read_columns(path, 2)
@@ -343,8 +416,21 @@ def main(argv):
             if not supply or max(supply) - min(supply) < 0.1:
                 raise MeasureError(f"no supply edge at {start * 1e6:g} us")
             peak, settle = step_response(times, vref, start, start + edge, stop, 0.001)
-            print(f"{name}_peak_mv = {peak * 1e3:.2f}")
+            print(f"{name}_peak_mv = {abs(peak) * 1e3:.2f}")
+            print(f"{name}_peak_signed_mv = {peak * 1e3:.2f}")
             print(f"{name}_settle_us = {settle * 1e6:.3f}")
+    elif kind == "kick":
+        # argv: kick FILE START, the kick's time in microseconds
+        if len(argv) != 4:
+            raise SystemExit("usage: measure.py kick FILE START")
+        start = float(argv[3]) * 1e-6
+        times, vref, _, charge = read_columns(path, 4)
+        dip, level, final = kick_response(times, vref, charge, start)
+        after = [(t, v) for t, v in zip(times, vref) if t >= start]
+        print(f"kick_level_v = {level:.6f}")
+        print(f"kick_dip_mv = {dip * 1e3:.2f}")
+        print(f"kick_settle_us = {settle_time(*zip(*after), start, final, 0.001) * 1e6:.3f}")
+        print(f"kick_122uv_us = {settle_time(*zip(*after), start, final, 122e-6 / abs(final)) * 1e6:.3f}")
     elif kind == "double":
         # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat
         margins = []

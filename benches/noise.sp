@@ -1,4 +1,4 @@
-noise: output noise of the whole reference at the nominal codes into 10 pF
+noise: output noise estimate from .noise, whole reference at the nominal codes into 10 pF
 .include ip/kusmo.spice
 
 vdd vdd 0 dc {vdd} ac 1

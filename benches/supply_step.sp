@@ -3,7 +3,7 @@ supply_step: output after a fast supply step, 1.62 V to 1.98 V and back, 1 us ed
 
 * power up at 1.62 V, step up at 100 us and down at 200 us, codes 32 and 8
 * The step spans the supply range at every corner, so the corner's vdd is
-* not used. The post in benches/curves.toml and doc/plots.py repeat the edges.
+* not used. The post in signoff/kusmo.toml and doc/plots.py repeat the edges.
 vdd vdd 0 pwl(0 0 10u 1.62 100u 1.62 101u 1.98 200u 1.98 201u 1.62)
 vhi hi 0 pwl(0 0 10u 1.62 100u 1.62 101u 1.98 200u 1.98 201u 1.62)
 rl5 hi l5 1k

@@ -351,8 +351,244 @@ def test_command_line_step_case(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["rise_peak_mv"]) == pytest.approx(60, rel=0.01)
-    assert float(figures["fall_peak_mv"]) == pytest.approx(-60, rel=0.01)
+    assert float(figures["fall_peak_mv"]) == pytest.approx(60, rel=0.01)
+    assert float(figures["rise_peak_signed_mv"]) == pytest.approx(60, rel=0.01)
+    assert float(figures["fall_peak_signed_mv"]) == pytest.approx(-60, rel=0.01)
     assert float(figures["rise_settle_us"]) == pytest.approx(math.log(0.0599 / (0.5001 * 0.001)), rel=0.01)
     assert float(figures["fall_settle_us"]) == pytest.approx(math.log(0.06 / (0.5 * 0.001)), rel=0.01)
     # an edge where the supply does not move is a wrong argument
     assert run_measure(tmp_path, "step", "supply_step.dat", "50", "200", "1", "300").returncode != 0
+
+
+def test_command_line_step_judges_the_size_of_a_peak(tmp_path):
+    print("a step whose output first falls: the judged peak is its size, the sign is printed apart")
+    times, values, supply = step_record(peak=-0.02, shift=-1e-4)
+    (tmp_path / "supply_step.dat").write_text(
+        "".join(f" {t:.8e} {v:.10e} {t:.8e} {s:.6e}\n" for t, v, s in zip(times, values, supply)))
+    result = run_measure(tmp_path, "step", "supply_step.dat", "100", "200", "1", "300")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["rise_peak_mv"]) == pytest.approx(20, rel=0.01)
+    assert float(figures["rise_peak_signed_mv"]) == pytest.approx(-20, rel=0.01)
+    assert float(figures["fall_peak_signed_mv"]) == pytest.approx(20, rel=0.01)
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def write_startup(folder, peaks):
+    """A power-up to 0.5 V with a pulse at each (time, height) of `peaks`."""
+    lines = []
+    for index in range(2201):
+        time = 110e-6 * index / 2200
+        value = 0.0 if time < 10e-6 else 0.5 * (1 - math.exp(-(time - 10e-6) / 4e-6))
+        for at, height in peaks:
+            value += height * math.exp(-((time - at) / 0.5e-6) ** 2)
+        lines.append(f"{time:.6e} {value:.9e} {time:.6e} {-20e-6:.6e}\n")
+    (folder / "startup.dat").write_text("".join(lines))
+
+
+def test_command_line_startup_peak_in_both_orders(tmp_path):
+    print("power-up peak: the higher of two overshoots, whichever comes first")
+    for peaks in (((30e-6, 0.25), (50e-6, 0.1)), ((30e-6, 0.1), (50e-6, 0.25))):
+        write_startup(tmp_path, peaks)
+        result = run_measure(tmp_path, "startup", "startup.dat")
+        assert result.returncode == 0, result.stderr
+        at = max(peaks, key=lambda peak: peak[1])[0]
+        expected = 0.25 + 0.5 * (1 - math.exp(-(at - 10e-6) / 4e-6))
+        assert float(figures_of(result)["vref_peak_v"]) == pytest.approx(expected, abs=1e-5)
+    write_startup(tmp_path, ())
+    result = run_measure(tmp_path, "startup", "startup.dat")
+    assert float(figures_of(result)["vref_peak_v"]) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_command_line_startup_garbled_fails(tmp_path):
+    print("a garbled power-up record fails")
+    write_startup(tmp_path, ())
+    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    (tmp_path / "startup.dat").write_text("\n".join(lines[:100] + ["5e-6 0.1 5e-6"] + lines[101:]) + "\n")
+    result = run_measure(tmp_path, "startup", "startup.dat")
+    assert result.returncode != 0 and "vref_peak_v" not in result.stdout
+
+
+def band_sweep(stop=1e6, start=10.0, per_decade=20):
+    decades = math.log10(stop / start)
+    return [start * 10 ** (k / per_decade) for k in range(round(decades * per_decade) + 1)]
+
+
+def test_least_rejection_in_both_orders():
+    print("least rejection: the higher of two supply peaks, in either order")
+    freqs = band_sweep()
+    low, high = freqs.index(min(freqs, key=lambda f: abs(f - 1e3))), len(freqs) - 21
+    for first, second in ((0.1, 0.05), (0.05, 0.1)):
+        response = [0.001 + 0j] * len(freqs)
+        response[low], response[high] = complex(0, first), complex(second, 0)
+        least, freq = measure.least_rejection(freqs, response, 10, 1e6)
+        assert least == pytest.approx(20.0, abs=1e-9)
+        assert freq == pytest.approx(freqs[low] if first > second else freqs[high])
+
+
+def test_least_rejection_known_answer_and_band_edges():
+    print("a path rising above a 10 kHz zero is worst at 1 MHz, and the band ignores 2 MHz")
+    freqs = band_sweep(stop=2e6)
+    response = [0.001 * (1 + 1j * f / 1e4) if f <= 1e6 * (1 + 1e-9) else 1.0 for f in freqs]
+    least, freq = measure.least_rejection(freqs, response, 10, 1e6)
+    assert least == pytest.approx(60 - 20 * math.log10(abs(1 + 100j)), abs=1e-6)
+    assert freq == pytest.approx(1e6)
+
+
+def test_least_rejection_rejects_a_short_sweep():
+    print("a sweep that misses a band end, a zero response, falling frequencies")
+    freqs = band_sweep()
+    response = [0.01 + 0j] * len(freqs)
+    with pytest.raises(measure.MeasureError):
+        measure.least_rejection(freqs[:-5], response[:-5], 10, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.least_rejection(freqs[5:], response[5:], 10, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.least_rejection(freqs, response[:-1] + [0j], 10, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.least_rejection(freqs[::-1], response, 10, 1e6)
+
+
+def test_command_line_psrr_band(tmp_path):
+    print("psrr figures at 1 kHz and over the band from a stored sweep")
+    freqs = band_sweep()
+    response = [0.01 * (1 + 1j * f / 1e4) / (1 + 1j * f / 1e5) for f in freqs]
+    (tmp_path / "psrr.dat").write_text("".join(f" {f:.10e} {r.real:.10e} {r.imag:.10e}\n" for f, r in zip(freqs, response)))
+    result = run_measure(tmp_path, "psrr", "psrr.dat")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert float(figures["psrr_1k_db"]) == pytest.approx(40 - 10 * math.log10(1.01) + 10 * math.log10(1.0001), abs=0.01)
+    assert float(figures["psrr_min_db"]) == pytest.approx(-20 * math.log10(abs(0.01 * (1 + 100j) / (1 + 10j))), abs=0.01)
+    assert float(figures["psrr_min_hz"]) == pytest.approx(1e6, rel=1e-6)
+    lines = (tmp_path / "psrr.dat").read_text().splitlines()
+    (tmp_path / "psrr.dat").write_text("\n".join(lines[:30] + [lines[30].replace("e", "x", 1)] + lines[31:]) + "\n")
+    result = run_measure(tmp_path, "psrr", "psrr.dat")
+    assert result.returncode != 0 and "psrr_min_db" not in result.stdout
+
+
+def test_least_named_in_both_orders():
+    print("least of a table, in either order")
+    assert measure.least_named({"1p": 43.0, "10p": 61.0, "20p": 55.0}) == ("1p", 43.0)
+    assert measure.least_named({"1p": 61.0, "10p": 55.0, "20p": 43.0}) == ("20p", 43.0)
+    with pytest.raises(measure.MeasureError):
+        measure.least_named({})
+
+
+def write_loop(path, second_pole, sign=1):
+    freqs = [10 ** (k / 40) for k in range(-40, 361)]
+    loop = [sign * value for value in two_pole_loop(1e4, 100.0, second_pole, freqs)]
+    path.write_text("".join(f" {f:.10e} {t.real:.10e} {t.imag:.10e}\n" for f, t in zip(freqs, loop)))
+
+
+def test_command_line_loads_in_both_orders(tmp_path):
+    print("margin over loads: the least of three, whichever load holds it")
+    for poles in ((0.5e6, 4e6, 1e6), (4e6, 1e6, 0.5e6)):
+        for load, pole in zip(("1p", "10p", "20p"), poles):
+            write_loop(tmp_path / f"buf_load_{load}", pole)
+        result = run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p")
+        assert result.returncode == 0, result.stderr
+        figures = figures_of(result)
+        margins = {load: float(figures[f"pm_deg_{load}"]) for load in ("1p", "10p", "20p")}
+        worst = "1p" if poles[0] == 0.5e6 else "20p"
+        assert float(figures["pm_load_deg"]) == pytest.approx(margins[worst])
+        others = [margin for load, margin in margins.items() if load != worst]
+        assert margins[worst] < 45 and min(others) > 50
+        assert f"least margin into {worst}" in result.stdout
+
+
+def test_command_line_loads_fails_on_a_bad_loop(tmp_path):
+    print("a missing load, a positive-feedback loop and no load at all fail")
+    write_loop(tmp_path / "buf_load_1p", 1e6)
+    write_loop(tmp_path / "buf_load_10p", 1e6)
+    result = run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p")
+    assert result.returncode != 0 and "pm_load_deg" not in result.stdout
+    write_loop(tmp_path / "buf_load_20p", 1e6, sign=-1)
+    assert run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p").returncode != 0
+    assert run_measure(tmp_path, "loads", "buf_load").returncode != 0
+
+
+def kick_record(tau=0.3e-6, dip=0.2, level=0.5, shift=-50e-6, start=2e-6, stop=12e-6, step=5e-9):
+    """Output and kick capacitor around a kick at `start`, recovering with `tau`."""
+    final = level + shift
+    depth = dip + final - level
+    times = [k * step for k in range(round(stop / step) + 1)]
+    values = [level if t < start else final - depth * math.exp(-(t - start) / tau) for t in times]
+    charge = [-1e-4 if t < start else v for t, v in zip(times, values)]
+    return times, values, charge
+
+
+def test_kick_response_known_answer():
+    print("dip and level of a first-order recovery after a kick")
+    times, values, charge = kick_record()
+    dip, level, final = measure.kick_response(times, values, charge, 2e-6)
+    assert dip == pytest.approx(0.2, rel=1e-3)
+    assert level == pytest.approx(0.5, abs=1e-9)
+    assert final == pytest.approx(0.49995, abs=1e-9)
+
+
+def test_kick_response_an_upward_kick_has_no_dip():
+    print("an output that jumps up dips only by its 50 uV shift")
+    times, values, charge = kick_record(dip=-0.1)
+    dip = measure.kick_response(times, values, charge, 2e-6)[0]
+    assert dip == pytest.approx(50e-6, abs=1e-6)
+
+
+def test_kick_response_refuses_a_record_without_a_clean_kick():
+    print("an output still moving, a charged or unconnected kick capacitor, a short record")
+    times, values, charge = kick_record(tau=3e-6)
+    with pytest.raises(measure.MeasureError, match="end of its record"):
+        measure.kick_response(times, values, charge, 2e-6)
+    times, values, charge = kick_record()
+    drift = [v + (2e-4 * t / 2e-6 if t < 2e-6 else 0.0) for t, v in zip(times, values)]
+    with pytest.raises(measure.MeasureError, match="before the kick"):
+        measure.kick_response(times, drift, charge, 2e-6)
+    with pytest.raises(measure.MeasureError, match="discharged"):
+        measure.kick_response(times, values, values, 2e-6)
+    with pytest.raises(measure.MeasureError, match="reach"):
+        measure.kick_response(times, values, [-1e-4] * len(times), 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_response(times, values, charge, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_response(times, values, charge, 11e-6)
+
+
+def write_kick(folder, **options):
+    times, values, charge = kick_record(**options)
+    (folder / "kick.dat").write_text(
+        "".join(f" {t:.8e} {v:.10e} {t:.8e} {c:.10e}\n" for t, v, c in zip(times, values, charge)))
+
+
+def test_command_line_kick_case(tmp_path):
+    print("kick figures: dip, 0.1 % and 122 uV settling, doubled with tau")
+    expected = {}
+    for tau in (0.3e-6, 0.6e-6):
+        write_kick(tmp_path, tau=tau)
+        result = run_measure(tmp_path, "kick", "kick.dat", "2")
+        assert result.returncode == 0, result.stderr
+        figures = figures_of(result)
+        depth = 0.2 - 50e-6
+        assert float(figures["kick_dip_mv"]) == pytest.approx(200, rel=1e-3)
+        assert float(figures["kick_level_v"]) == pytest.approx(0.5, abs=1e-6)
+        assert float(figures["kick_settle_us"]) == pytest.approx(tau * math.log(depth / (0.49995e-3)) * 1e6, rel=0.01)
+        assert float(figures["kick_122uv_us"]) == pytest.approx(tau * math.log(depth / 122e-6) * 1e6, rel=0.01)
+        expected[tau] = float(figures["kick_settle_us"])
+    assert expected[0.6e-6] == pytest.approx(2 * expected[0.3e-6], rel=0.01)
+
+
+def test_command_line_kick_fails_on_bad_input(tmp_path):
+    print("a missing record, a garbled line, an unsettled record and a kick time off the record")
+    assert run_measure(tmp_path, "kick", "kick.dat", "2").returncode != 0
+    write_kick(tmp_path)
+    lines = (tmp_path / "kick.dat").read_text().splitlines()
+    (tmp_path / "kick.dat").write_text("\n".join(lines[:500] + [" 2.5e-06 0.3 2.5e-06"] + lines[501:]) + "\n")
+    result = run_measure(tmp_path, "kick", "kick.dat", "2")
+    assert result.returncode != 0 and "kick_settle_us" not in result.stdout
+    write_kick(tmp_path, tau=3e-6)
+    result = run_measure(tmp_path, "kick", "kick.dat", "2")
+    assert result.returncode != 0 and "kick_settle_us" not in result.stdout
+    write_kick(tmp_path)
+    assert run_measure(tmp_path, "kick", "kick.dat", "20").returncode != 0
+    assert run_measure(tmp_path, "kick", "kick.dat").returncode != 0

@@ -1,0 +1,57 @@
+buf_load: kusmo_buf phase margin into 1 pF, 10 pF and 20 pF, fed from the level tap through the filter
+* The follower loop OUT to INN is closed for DC through a very large inductor
+* and opened for AC, where the injection drives INN through a very large
+* capacitor. T = -v(out)/v(inn) carries the feedback's sign, so its phase is
+* near 0 deg at low frequency for negative feedback; benches/measure.py checks
+* that sign and takes the margin at the first 0 dB crossing.
+.include ip/kusmo_ptat.spice
+.include ip/kusmo_level.spice
+.include ip/kusmo_filt.spice
+.include ip/kusmo_buf.spice
+
+vdd vdd 0 {vdd}
+xp vdd 0 vbp vbn kusmo_ptat
+
+* V_C that puts tap 32 (500 of 825 units) at 0.5 V
+vc vc 0 {vc}
+.param vc=0.825
+
+* level code 32 through 1 kohm
+vhi hi 0 {vdd}
+rl5 hi l5 1k
+rl4 0 l4 1k
+rl3 0 l3 1k
+rl2 0 l2 1k
+rl1 0 l1 1k
+rl0 0 l0 1k
+
+* source as in the product: level tap, then the filter with its timer run out
+xl vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
+xf vdd 0 vbp vl vf kusmo_filt
+xb vdd 0 vbp vf inn out kusmo_buf
+
+* load, changed by the sweep below, and the wire to it
+cl out 0 10p
+cwo out 0 20f
+
+* loop break
+lbrk out inn 1e9
+cinj inj inn 1
+vinj inj 0 dc 0 ac 1
+
+* steer the operating point away from the beta multiplier's zero state
+.nodeset v(vbn)=0.45
+
+.control
+set num_threads=1
+foreach load 1p 10p 20p
+  alter cl = $load
+  op
+  ac dec 40 0.1 1e9
+  let loop = -v(out)/v(inn)
+  wrdata buf_load_$load loop
+  echo "wrote the loop into $load"
+end
+quit 0
+.endc
+.end
