@@ -309,16 +309,17 @@ def kick_response(times, values, charge, start, before=1e-6, after=2e-6, flat=30
     head = sum(time < start for time in times)
     level = final_value(times[:head], values[:head], before)
     final = final_value(times, values, after)
+    dip = level - min(v for t, v in zip(times, values) if t >= start)
     for name, reference, low, high in (("before the kick", level, start - before, start),
                                        ("at the end of its record", final, times[-1] - after, times[-1])):
         spread = max(abs(v - reference) for t, v in zip(times, values) if low <= t < high)
         if spread > flat:
-            raise MeasureError(f"the output is not settled {name} ({spread * 1e6:.0f} uV from its mean)")
+            raise MeasureError(f"the output is not settled {name}: {spread * 1e6:.0f} uV from its mean, "
+                               f"after a dip of {dip * 1e3:.1f} mV")
     if max(abs(c) for t, c in zip(times, charge) if start - before <= t < start) > 0.01 * abs(level):
         raise MeasureError("the kick capacitor is not discharged before the kick")
     if abs(charge[-1] - final) > 0.01 * abs(final):
         raise MeasureError("the kick capacitor does not reach the output")
-    dip = level - min(v for t, v in zip(times, values) if t >= start)
     return dip, level, final
 
 

@@ -1,4 +1,4 @@
-psrr: supply rejection of the whole reference at 1 kHz into 10 pF
+psrr: supply rejection of the whole reference from 10 Hz to 1 MHz into 10 pF
 .include ip/kusmo.spice
 
 vdd vdd 0 dc {vdd} ac 1
