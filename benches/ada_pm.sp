@@ -4,6 +4,7 @@ ada_pm: core amplifier loop, double injection at FB with the slope string and tr
 .include ip/kusmo_core.spice
 .include ip/kusmo_slope.spice
 .include ip/kusmo_level.spice
+.include ip/kusmo_filt.spice
 .include ip/kusmo_buf.spice
 
 .param bs3=1 bs2=0 bs1=0 bs0=0
@@ -15,7 +16,8 @@ xsq vdd 0 vbp iq vbd kusmo_sq
 xcore vdd 0 vbp vbn iq fb vc kusmo_core
 xslope vdd 0 vbp vbd vc fbt s0 s1 s2 s3 kusmo_slope
 xlevel vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
-xbuf vdd 0 vbp vl vref vref kusmo_buf
+xfilt 0 vl vf fast kusmo_filt
+xbuf vdd 0 vbp vf bfb vref bfb fast kusmo_buf
 cload vref 0 10p
 
 * steer the operating point away from the beta multiplier's zero state

@@ -1,16 +1,15 @@
 buf_offset: kusmo_buf input-referred offset as a follower into 10 pF
 * The buffer is biased from kusmo_ptat and closed as a unity-gain follower
-* (OUT to INN), fed from a 0.5 V source through about 50 kohm of res_high_po,
-* the level string and tree's source impedance, as in buf_pm.sp. The offset is
-* VREF minus the source in mV: in a mismatch run its spread is the buffer's
-* input-referred offset from mismatch, with the small mirror error of the bias
-* (tail against the output stage) divided by the first stage's gain.
+* (FB to INN), fed from a 0.5 V source through about 50 kohm of res_high_po.
+* The offset is VREF minus the source in mV. In a mismatch run its spread is
+* the buffer's input-referred offset, with the small error of the mirror
+* copies divided by the first stage's gain.
 .include ip/kusmo_ptat.spice
 .include ip/kusmo_buf.spice
 
 vdd vdd 0 {vdd}
 xp vdd 0 vbp vbn kusmo_ptat
-xb vdd 0 vbp inp vref vref kusmo_buf
+xb vdd 0 vbp inp fb vref fb fast kusmo_buf
 
 * input: 0.5 V through about 50 kohm of res_high_po, and a wire
 vin vsrc 0 {vin}

@@ -1,9 +1,10 @@
 buf_pm: kusmo_buf phase margin into 10 pF, fed from the level tap through the filter, loop broken at INN
-* The follower loop OUT to INN is closed for DC through a very large inductor
-* and opened for AC, where the injection drives INN through a very large
-* capacitor. T = -v(out)/v(inn) carries the feedback's sign, so its phase is
-* near 0 deg at low frequency for negative feedback; benches/measure.py checks
-* that sign and takes the margin at the first 0 dB crossing.
+* The loop is broken between FB and INN with Middlebrook's voltage and
+* current injection, as for the core amplifier. FB sums the output and the
+* buffer's replica, so the break opens every path of the loop, and the two
+* injections stay exact where FB's impedance nears INN's at high frequency.
+* benches/measure.py combines them, checks the feedback's sign and takes the
+* margin at the first 0 dB crossing.
 .include ip/kusmo_ptat.spice
 .include ip/kusmo_level.spice
 .include ip/kusmo_filt.spice
@@ -27,29 +28,40 @@ rl0 0 l0 1k
 
 * source as in the product: level tap, then the filter with its timer run out
 xl vdd 0 vc vl l0 l1 l2 l3 l4 l5 kusmo_level
-xf vdd 0 vbp vl vf kusmo_filt
-xb vdd 0 vbp vf inn out kusmo_buf
+xf 0 vl vf fast kusmo_filt
+xb vdd 0 vbp vf ina out fb fast kusmo_buf
 
 * load: the converter's 10 pF, and the wire to it
 cl out 0 10p
 cwo out 0 20f
 
-* loop break
-lbrk out inn 1e9
-cinj inj inn 1
-vinj inj 0 dc 0 ac 1
+* injection: network side y, amplifier side x
+vy ny fb 0
+vinj nx ny dc 0 ac 0
+vx nx ina 0
+iinj 0 ny dc 0 ac 0
 
 * steer the operating point away from the beta multiplier's zero state
 .nodeset v(vbn)=0.45
 
 .control
 set num_threads=1
-op
-echo "vout_op = $&v(out)"
-echo "vf_op = $&v(vf)"
-ac dec 40 0.1 1e9
-let loop = -v(out)/v(inn)
-wrdata buf_pm.dat loop
+foreach load 10p
+  alter cl = $load
+  op
+  echo "vout_op = $&v(out)"
+  alter @vinj[acmag]=1
+  alter @iinj[acmag]=0
+  ac dec 40 0.1 1e9
+  let tv = -v(ny)/v(nx)
+  wrdata buf_pm_tv_$load tv
+  alter @vinj[acmag]=0
+  alter @iinj[acmag]=1
+  ac dec 40 0.1 1e9
+  let ti = i(vy)/i(vx)
+  wrdata buf_pm_ti_$load ti
+  echo "wrote the loop into $load"
+end
 quit 0
 .endc
 .end

@@ -351,18 +351,23 @@ def main(argv):
         print(f"{prefix}pm_deg = {margin:.2f}")
         print(f"{prefix}ugf_khz = {crossing / 1e3:.3f}")
     elif kind == "loads":
-        # argv: loads NAME LOAD [LOAD ...]; files NAME_LOAD, one loop each
+        # argv: loads NAME LOAD [LOAD ...]; files NAME_tv_LOAD and NAME_ti_LOAD,
+        # the voltage and current injection ratios at each load
         margins = {}
         for load in argv[3:]:
-            columns = read_columns(os.path.join(folder, f"{argv[2]}_{load}"), 3)
-            loop = [complex(re, im) for re, im in zip(columns[1], columns[2])]
-            margin, crossing = phase_margin(columns[0], loop)
+            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{load}"), 3)
+            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{load}"), 3)
+            if tv_columns[0] != ti_columns[0]:
+                raise MeasureError("the two injections were swept over different frequencies")
+            loop = double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],
+                                    [complex(a, b) for a, b in zip(ti_columns[1], ti_columns[2])])
+            margin, crossing = phase_margin(tv_columns[0], loop)
             print(f"pm_deg_{load} = {margin:.2f}")
             print(f"ugf_khz_{load} = {crossing / 1e3:.3f}")
             margins[load] = margin
         load, least = least_named(margins)
         print(f"least margin into {load}")
-        print(f"pm_load_deg = {least:.2f}")
+        print(f"pm_deg = {least:.2f}")
     elif kind == "core":
         # op currents are written with the scale first, each as a pair of columns
         currents = read_columns(os.path.join(folder, "core_op.dat"), 12, min_rows=1)

@@ -96,7 +96,7 @@ def buffer_deck(header, netlist, v_tap):
     """Buffer as the follower it is in the reference, into 10 pF."""
     body = ["xptat vdd 0 vbp vbn kusmo_ptat",
             f"vin inp 0 {v_tap:.6f}",
-            "xb vdd 0 vbp inp vref vref kusmo_buf",
+            "xb vdd 0 vbp inp fb vref fb fast kusmo_buf",
             "cload vref 0 10p",
             ".nodeset v(vbn)=0.45"]
     return deck("buffer", header, netlist, body, ["v(vref)-v(inp)"], "buffer.dat")

@@ -1,10 +1,10 @@
 * kusmo_buf output buffer
-.subckt kusmo_buf VDD VSS VBP INP INN OUT
+.subckt kusmo_buf VDD VSS VBP INP INN OUT FB FAST
 
-* bias filter
-* The buffer's PMOS sources take VBP through 1 Mohm with 3.6 pF to VDD, so their
-* gates follow VDD above about 40 kHz wherever VBP itself lags. The resistors sit
-* over the VDD well to keep their parasitic capacitance off VSS.
+* bias filter, 1 Mohm into 3.6 pF
+* The PMOS gates take VBP through this filter, so they follow VDD above about
+* 40 kHz wherever VBP itself lags. The resistor bodies sit on VDD, because on
+* VSS their own capacitance would divide against the filter capacitor.
 xrb0 VBP BF1 VDD sky130_fd_pr__res_high_po w=0.35 l=100
 xrb1 BF1 BF2 VDD sky130_fd_pr__res_high_po w=0.35 l=100
 xrb2 BF2 BF3 VDD sky130_fd_pr__res_high_po w=0.35 l=100
@@ -23,83 +23,159 @@ xmt1 TAIL VBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 xmt2 TAIL VBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, twelve 50/0.5 units a side
-xm1a NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1b NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1c NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1d NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1e NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1f NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1g NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1h NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1i NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1j NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1k NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1l NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2a NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2b NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2c NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2d NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2e NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2f NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2g NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2h NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2i NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2j NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2k NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2l NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1a NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1b NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1c NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1d NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1e NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1f NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1g NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1h NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1i NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1j NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1k NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1l NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2a NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2b NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2c NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2d NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2e NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2f NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2g NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2h NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2i NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2j NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2k NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2l NB INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* mirror load, long channel in strong inversion for a small offset share
-xm3 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, 1/16 units in strong inversion for a small offset share
+xm3a NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4a NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4b NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate node pull-up, one I_P unit
-* The series device xm9c is fully on while the pair's NA side conducts. When the
-* output stands above INP with the pair's NA side off, as at power-up while VF
-* is still low, it turns off and stops the start-up kick's VBP from driving G up.
-xm9c GS PD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm9 G VBF GS VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* output follower, drain on VDD, gate referred to VSS
+* Low-threshold units in weak inversion keep NB low enough for the pair at
+* ff_hot, and a 180 mV dip at the output turns them on about a hundredfold.
+xmfa VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfb VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfc VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfd VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfe VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmff VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfg VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfh VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfi VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfj VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfk VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfl VDD NB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* limiter gate drive, half an NA copy
-xm5a PD NA N5 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5b N5 NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm8 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output sink, six mirror units on NA
+* The sink copies the pair's NA side, so it sets the follower's current at
+* three times the tail's half and pulls harder whenever the output stands high.
+xm7a OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7c OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7d OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7e OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7f OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate node pull-down, the mirror's unit, so NB sits at NA
-xm6 G NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica output, one sixth of the follower and its sink
+xmra VDD NB RPL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrb VDD NB RPL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7ra RPL NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output follower, drain on VDD
-* Regular-threshold devices at l=1, because the low-threshold ones leak enough
-* through their drain to cost 5 dB of supply rejection near 1 MHz.
-xmfa VDD G OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfb VDD G OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfc VDD G OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfd VDD G OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* dominant pole at NB, six 30 um MIM units
+* NB sees VDD through the followers' drain overlap, so this capacitor also sets
+* the supply rejection above the loop's crossover.
+xcna NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcnc NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcnd NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcne NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcnf NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* output pull-down, three mirror units
-xm7a OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7b OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7c OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feedback network, FB closed to INN by the top level
+* FB takes VREF through 4 Mohm below about 3.6 kHz and the replica through
+* 11 pF above it. A charge kick at VREF reaches the loop only through the
+* 44 us time constant, so the follower alone recovers it and the loop does
+* not wind up. The replica's small fixed load keeps the loop's margin the same
+* from 1 pF to 20 pF.
+xcfa RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfb RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfc RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfd RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfe RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcff RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf0 OUT RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf1 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf2 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf3 RF3 RF4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf4 RF4 RF5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf5 RF5 RF6 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf6 RF6 RF7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf7 RF7 RF8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf8 RF8 RF9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf9 RF9 RF10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf10 RF10 RF11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf11 RF11 RF12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf12 RF12 RF13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf13 RF13 RF14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf14 RF14 RF15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf15 RF15 RF16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf16 RF16 RF17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf17 RF17 RF18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf18 RF18 RF19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf19 RF19 RF20 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf20 RF20 RF21 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf21 RF21 RF22 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf22 RF22 RF23 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf23 RF23 RF24 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf24 RF24 RF25 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf25 RF25 RF26 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf26 RF26 RF27 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf27 RF27 RF28 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf28 RF28 RF29 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf29 RF29 RF30 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf30 RF30 RF31 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf31 RF31 RF32 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf32 RF32 RF33 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf33 RF33 RF34 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf34 RF34 RF35 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf35 RF35 RF36 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf36 RF36 RF37 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf37 RF37 RF38 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf38 RF38 RF39 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf39 RF39 FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* compensation
-* Miller capacitor from NB to G, with about 200 kohm in series to move its zero
-* into the left half plane.
-xrz NB NZ VSS sky130_fd_pr__res_high_po w=0.35 l=200
-xcca NZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccb NZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccc NZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccd NZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* feedback bypass, on while FAST is high
+* The start-up transient leaves VREF and the replica apart by a few mV, which
+* the 44 us path would take some 200 us to remove. With FB tied to VREF until
+* the timer runs out, the loop starts as a plain follower.
+xmsw OUT FAST FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* G held to VSS, so that a kick at the output leaves MF's gate in place and
-* VDD couples little into G
-xcga G VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgb G VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgc G VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* start-up timer, a small I_P copy charging a MIM capacitor
+* A stack of five long units carries about I_P/200, so FAST falls some 40 us
+* after the supply comes up at typical, once V_C and VREF have settled. The
+* stack takes its gate from the filtered bias, because the start-up kick
+* pulls VBP to VSS for about 2 us and would cut the time short.
+xmta TM1 VBF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtb TM2 VBF TM1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtc TM3 VBF TM2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtd TM4 VBF TM3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmte TMR VBF TM4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xct TMR VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* FAST, high until the timer node crosses mid-rail
+xmin FAST TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip FAST TMR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 cw1 TAIL VSS 5f
 cw2 NA VSS 5f
 cw3 NB VSS 5f
 cw4 OUT VSS 10f
-cw5 G VSS 5f
-cw6 PD VSS 5f
+cw5 RPL VSS 5f
+cw6 FB VSS 5f
+cw7 FAST VSS 5f
 .ends kusmo_buf

@@ -38,8 +38,8 @@ xrp RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * at several times its current during the ramp. The release device is a
 * low-threshold one, so it clears SX as soon as I_P flows.
 xcs VDD SX sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xms2 SX VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms3 VBP SX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2 SX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 VBP SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates
 cw1 VBP VSS 5f

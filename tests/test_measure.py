@@ -477,35 +477,50 @@ def test_least_named_in_both_orders():
         measure.least_named({})
 
 
-def write_loop(path, second_pole, sign=1):
+def write_loop(folder, name, load, second_pole, sign=1):
+    """Injection ratios tv = ti = 2T + 1, which give exactly the loop T."""
     freqs = [10 ** (k / 40) for k in range(-40, 361)]
     loop = [sign * value for value in two_pole_loop(1e4, 100.0, second_pole, freqs)]
-    path.write_text("".join(f" {f:.10e} {t.real:.10e} {t.imag:.10e}\n" for f, t in zip(freqs, loop)))
+    for side in ("tv", "ti"):
+        (folder / f"{name}_{side}_{load}").write_text(
+            "".join(f" {f:.10e} {(2 * t + 1).real:.10e} {(2 * t + 1).imag:.10e}\n" for f, t in zip(freqs, loop)))
+
+
+def test_command_line_loads_known_margin(tmp_path):
+    print("margin over loads: a 1 MHz second pole behind a 1 MHz crossing gives about 52 deg")
+    write_loop(tmp_path, "buf_pm", "10p", 1e6)
+    result = run_measure(tmp_path, "loads", "buf_pm", "10p")
+    assert result.returncode == 0, result.stderr
+    # a0 * p1 = 1 MHz with the second pole at 1 MHz: margin 51.8 deg
+    assert float(figures_of(result)["pm_deg"]) == pytest.approx(51.8, abs=0.5)
 
 
 def test_command_line_loads_in_both_orders(tmp_path):
     print("margin over loads: the least of three, whichever load holds it")
     for poles in ((0.5e6, 4e6, 1e6), (4e6, 1e6, 0.5e6)):
         for load, pole in zip(("1p", "10p", "20p"), poles):
-            write_loop(tmp_path / f"buf_load_{load}", pole)
+            write_loop(tmp_path, "buf_load", load, pole)
         result = run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p")
         assert result.returncode == 0, result.stderr
         figures = figures_of(result)
         margins = {load: float(figures[f"pm_deg_{load}"]) for load in ("1p", "10p", "20p")}
         worst = "1p" if poles[0] == 0.5e6 else "20p"
-        assert float(figures["pm_load_deg"]) == pytest.approx(margins[worst])
+        assert float(figures["pm_deg"]) == pytest.approx(margins[worst])
         others = [margin for load, margin in margins.items() if load != worst]
         assert margins[worst] < 45 and min(others) > 50
         assert f"least margin into {worst}" in result.stdout
 
 
 def test_command_line_loads_fails_on_a_bad_loop(tmp_path):
-    print("a missing load, a positive-feedback loop and no load at all fail")
-    write_loop(tmp_path / "buf_load_1p", 1e6)
-    write_loop(tmp_path / "buf_load_10p", 1e6)
+    print("a missing load, a missing injection, a positive-feedback loop and no load at all fail")
+    write_loop(tmp_path, "buf_load", "1p", 1e6)
+    write_loop(tmp_path, "buf_load", "10p", 1e6)
     result = run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p")
-    assert result.returncode != 0 and "pm_load_deg" not in result.stdout
-    write_loop(tmp_path / "buf_load_20p", 1e6, sign=-1)
+    assert result.returncode != 0 and "pm_deg =" not in result.stdout
+    write_loop(tmp_path, "buf_load", "20p", 1e6)
+    (tmp_path / "buf_load_ti_20p").unlink()
+    assert run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p").returncode != 0
+    write_loop(tmp_path, "buf_load", "20p", 1e6, sign=-1)
     assert run_measure(tmp_path, "loads", "buf_load", "1p", "10p", "20p").returncode != 0
     assert run_measure(tmp_path, "loads", "buf_load").returncode != 0
 
