@@ -33,10 +33,6 @@ xmnc VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xrp RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 
 * start-up kick, coupled from the supply ramp, off once VBN rises
-* The kick device is long, so it draws about I_P and never pulls VBP far below
-* its operating point, because every block biased from VBP would otherwise run
-* at several times its current during the ramp. The release device is a
-* low-threshold one, so it clears SX as soon as I_P flows.
 xcs VDD SX sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xms2 SX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms3 VBP SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
