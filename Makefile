@@ -7,7 +7,6 @@ PYEDA ?= $(or $(PYTHON_EXE),python3)
 RUN ?= build/signoff/kusmo/spec
 CURVES ?= build/signoff/curves
 RUN_LABEL ?=
-CURVES_LABEL ?=
 SIMFLAGS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -81,10 +80,9 @@ curves:
 level:
 	$(PYTHON) ip/gen_level.py
 
-# datasheet plots from a sign-off run and make curves (needs matplotlib)
+# datasheet plots from a sign-off run (needs matplotlib)
 plots:
-	$(PYTHON) doc/plots.py --run $(RUN) --curves $(CURVES)/spec \
-	  --run-label "$(RUN_LABEL)" --curves-label "$(CURVES_LABEL)"
+	$(PYTHON) doc/plots.py --run $(RUN) --run-label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

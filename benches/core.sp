@@ -82,7 +82,7 @@ xrqc rqc xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.5
 eqc rqc 0 xdut.xcore.xada_qc 0 1
 xrqd rqq xdut.iq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 eqq rqq 0 xdut.xcore.xada_qd 0 1
-xro ro xdut.xcore.xada_outa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xro ro xdut.xcore.xada_outa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 eo ro 0 xdut.vc 0 1
 xrk rk xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 ek rk 0 xdut.vc 0 1
@@ -96,7 +96,8 @@ save i(vmn) i(vmqa) i(vmd) i(vmq) i(vma) i(vmw) i(vmqn)
 save @m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id]
 save i(ebd) i(eas) i(eqd) i(epw) i(epv) i(epn) i(eid) i(el) i(eqc) i(eqq) i(eo) i(ek)
 save @m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id]
 
 op
 let vgsw = v(xdut.xcore.ve) - v(xdut.xcore.xwip_vk)
@@ -142,9 +143,10 @@ let leg16 = 1 * abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id])
 let leg18 = 12 * abs(@m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id])
 let leg19 = 12 * abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id])
-let leg20 = 2 * abs(@m.xdut.xbuf.xm7a.msky130_fd_pr__pfet_01v8[id])
+let leg20 = 12 * abs(@m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg21 = 6 * abs(@m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id])
 * the level string takes what the ADA output and the slope string bring to VC beyond its sink
 let leg_level = 3 * abs(i(eo)) - 2 * abs(i(ek)) + abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
-wrdata core_legs.dat leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16 leg17 leg18 leg19 leg20 leg_level
+wrdata core_legs.dat leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16 leg17 leg18 leg19 leg20 leg21 leg_level
 .endc
 .end

@@ -8,7 +8,7 @@ import sys
 
 
 # legs between the rails that benches/core.sp writes to core_legs.dat
-LEGS = 22
+LEGS = 23
 
 
 class MeasureError(ValueError):

@@ -17,12 +17,16 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowrc")
-STEP_CORNERS = ("tt", "ss_cold")
+KICK_CORNERS = ("tt", "ss_cold")
 SUPPLY_ENDS = ("1.62", "1.98")
 TARGET_V = 0.5
 
 # edges of benches/supply_step.sp, start and end
 STEP_EDGES = {"rise": (100e-6, 101e-6), "fall": (200e-6, 201e-6)}
+
+# switch edge of benches/kick.sp, and the loads of benches/buf_load.sp
+KICK_AT = 2e-6
+LOADS = ("1p", "10p", "20p")
 
 
 def sweep_tables(log):
@@ -181,12 +185,12 @@ def plot_startup(run, output, note):
               "Power-up, 10 µs ramp, nominal codes, 10 pF, extracted core", note)
 
 
-def plot_step(curves_run, output, note):
-    run = curves_run / "supply_step"
+def plot_step(run, output, note):
+    run = run / "supply_step"
     curves = {}
-    for corner in STEP_CORNERS:
+    for corner in CORNERS:
         times, volts, _, _ = columns(run / corner / "supply_step.dat", 4)
-        found = figures(run / corner / "post.log", ("rise_peak_mv", "rise_settle_us", "fall_peak_mv", "fall_settle_us"))
+        found = figures(run / corner / "post.log", ("rise_peak_signed_mv", "rise_settle_us", "fall_peak_signed_mv", "fall_settle_us"))
         for edge, style in zip(STEP_EDGES, ("-", "--")):
             start, end = STEP_EDGES[edge]
             before = sum(t <= start for t in times)
@@ -194,18 +198,19 @@ def plot_step(curves_run, output, note):
             window = [(t, v) for t, v in zip(times, volts) if start - 2e-6 <= t <= start + 30e-6]
             curves[f"{corner} {edge}"] = ([(t - start) * 1e6 for t, _ in window],
                                           [(v - level) * 1e3 for _, v in window],
-                                          f"C{STEP_CORNERS.index(corner)}{style}")
+                                          f"C{CORNERS.index(corner)}{style}")
             change = curves[f"{corner} {edge}"][1]
-            print(f"  {corner} {edge}: peak {found[edge + '_peak_mv']:+.1f} mV ({max(change):+.1f} mV, "
+            print(f"  {corner} {edge}: peak {found[edge + '_peak_signed_mv']:+.1f} mV ({max(change):+.1f} mV, "
                   f"{min(change):+.1f} mV), within 0.1 % {found[edge + '_settle_us']:.2f} us after the edge ends")
     save_plot(output / "supply_step.png", curves, "Time from the start of the 1 µs edge (µs)", "VREF change (mV)",
               "Supply step 1.62 V to 1.98 V and back, 10 pF, extracted core", note)
 
 
-def plot_noise(curves_run, output, note):
-    run = curves_run / "noise"
+def plot_noise(run, output, note):
+    run = run / "noise"
     curves = {}
-    for corner in CORNERS:
+    # the sign-off runs the noise bench at tt alone, make curves at every corner
+    for corner in [corner for corner in CORNERS if (run / corner).is_dir()]:
         freqs, density = columns(run / corner / "noise.dat", 2)
         curves[corner] = (freqs, [d * 1e9 for d in density])
         found = figures(run / corner / "post.log", ("noise_01_10_uv", "noise_10_1m_uv", "noise_1k_nv"))
@@ -213,6 +218,50 @@ def plot_noise(curves_run, output, note):
               f"{found['noise_10_1m_uv']:.1f} uV rms 10 Hz to 1 MHz, {found['noise_1k_nv']:.0f} nV/rtHz at 1 kHz")
     save_plot(output / "noise.png", curves, "Frequency (Hz)", "Output noise (nV/√Hz)",
               "Output noise density, nominal codes, 10 pF, extracted core", note, log_x=True, log_y=True)
+
+
+def plot_kick(run, output, note):
+    figure, (whole, close) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
+    for corner in KICK_CORNERS:
+        times, volts, _, _ = columns(run / "kick" / corner / "kick.dat", 4)
+        found = figures(run / "kick" / corner / "post.log", ("kick_dip_mv", "kick_settle_us", "kick_122uv_us"))
+        before = sum(t <= KICK_AT for t in times)
+        level = measure.final_value(times[:before], volts[:before], 1e-6)
+        window = [(t, v) for t, v in zip(times, volts) if KICK_AT - 0.5e-6 <= t]
+        x = [(t - KICK_AT) * 1e6 for t, _ in window]
+        y = [(v - level) * 1e3 for _, v in window]
+        color = f"C{KICK_CORNERS.index(corner)}"
+        whole.plot(x, y, color, label=corner)
+        close.plot(x, y, color, label=corner)
+        print(f"  {corner}: dip {found['kick_dip_mv']:.1f} mV, within 0.1 % after {found['kick_settle_us']:.2f} us, "
+              f"within 122 uV after {found['kick_122uv_us']:.2f} us")
+    for limit in (-0.5, 0.5):
+        close.axhline(limit, color="0.5", linestyle=":", linewidth=0.8)
+    close.axvline(2.0, color="0.5", linestyle="--", linewidth=0.8)
+    close.set_ylim(-2, 2)
+    whole.set_ylabel("VREF change (mV)")
+    close.set_ylabel("VREF change (mV)")
+    close.set_xlabel("Time from the kick (µs)")
+    whole.set_title("Discharged 10 pF meeting VREF through 100 Ω, 10 pF load, extracted core", fontsize=9)
+    for axes in (whole, close):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    signature(figure, note)
+    figure.tight_layout()
+    figure.savefig(output / "kick.png", dpi=100)
+    plt.close(figure)
+    print(f"wrote {output / 'kick.png'}")
+
+
+def plot_margin(run, output, note):
+    curves = {}
+    for corner in CORNERS:
+        found = figures(run / "buf_load" / corner / "post.log", tuple(f"pm_deg_{load}" for load in LOADS))
+        margins = [found[f"pm_deg_{load}"] for load in LOADS]
+        curves[corner] = ([float(load[:-1]) for load in LOADS], margins, "o-")
+        print(f"  {corner}: " + ", ".join(f"{m:.1f} deg into {load}F" for m, load in zip(margins, LOADS)))
+    save_plot(output / "buffer_margin.png", curves, "Load on VREF (pF)", "Phase margin (°)",
+              "Buffer phase margin against load, fed from the level tap and filter", note, log_x=True)
 
 
 def model_errors(folder):
@@ -252,22 +301,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/kusmo/spec"),
                         help="spec folder of a signoff run with the trim, startup and psrr benches")
-    parser.add_argument("--curves", type=pathlib.Path, default=pathlib.Path("build/signoff/curves/spec"),
-                        help="spec folder of make curves, with the supply step and noise benches")
     parser.add_argument("--output", type=pathlib.Path, default=pathlib.Path(__file__).parent)
     parser.add_argument("--run-label", default="", help="words naming the sign-off run, such as its commit")
-    parser.add_argument("--curves-label", default="", help="words naming the curves run, such as its commit")
     args = parser.parse_args()
 
     run = (args.run, args.run_label)
-    curves = (args.curves, args.curves_label)
     for title, plot, (source, label) in (("Trimmed output against temperature", plot_trimmed, run),
                                          ("Mismatch samples at 27 C", plot_mismatch, run),
                                          ("Supply rejection", plot_psrr, run),
                                          ("Power-up", plot_startup, run),
+                                         ("Charge kick", plot_kick, run),
+                                         ("Buffer margin against load", plot_margin, run),
+                                         ("Supply step", plot_step, run),
                                          ("Model against transistors", plot_model, run),
-                                         ("Supply step", plot_step, curves),
-                                         ("Output noise", plot_noise, curves)):
+                                         ("Output noise", plot_noise, run)):
         note = f"{source}, {label}" if label else str(source)
         print(f"{title}, from {note}")
         plot(source, args.output, note)

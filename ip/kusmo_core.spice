@@ -287,11 +287,17 @@ xmaa DAC FB NS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=
 xmab DAC FB NS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmac NS FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmad NS FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
-* drain cascodes of both sides, gates on the extractor's top node
+* drain cascodes of both sides, gates on the extractor's top node through CG
 * Without them the supply reached the drains and moved the offset by 1.9 mV
 * over 1.62 V to 1.98 V, and the wide side loaded the Miller node.
-xmca DA VT DAC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcb OUTA VT OAC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmca DA CG DAC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcb OUTA CG OAC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode gate filter
+* TOP carries about -23 dB of supply ripple at 1 MHz, which the OUTA-side
+* cascode passed on to OAC and the compensation capacitor.
+xrg VT CG VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xcg CG VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 xmbaa OAC V1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbab OAC V1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -386,22 +392,25 @@ xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output stage, 2 uA sink plus the level string
-xmo1 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmo2 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmo3 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Low-threshold devices put OUTA about 0.5 V above DA. With regular ones the
+* OUTA-side cascode sat in triode at 1.62 V below about 70 C, where the
+* cascode compensation then acts as plain Miller compensation.
+xmo1 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmo2 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmo3 VC OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmk1 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmk2 VC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Miller compensation, the resistor moves the zero into the left half plane
-* Four 28 um units, because the kit's MIM generator draws at most 30 um a side.
-xcca OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xccb OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xccc OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xccd OUTA CZ sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* Keep the nulling resistor at 60 um. At 80 um, with 20 um capacitor units,
-* the loop crossed 0 dB where its gain flattens at about gm1 R_Z, so the margin
-* followed the spread of the input branch current.
-xrz CZ VC VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* cascode compensation from V_C into the source of the OUTA-side cascode
+* OUTA then follows VDD through the output devices' gate capacitance, so a
+* supply edge no longer reaches V_C. A Miller capacitor on OUTA tied it to V_C
+* and put every supply edge across their V_SG.
+xcca OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccb OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccc OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccd OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcce OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccf OAC VC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends kusmo_ada
 
 .subckt kusmo_core VDD VSS VBP VBN IQ FB VC

@@ -16,10 +16,10 @@ set load_unit {10 2}
 set rk_length 50
 set rk_units 3
 set rk_prime 4
-set rz_length 60
+set rg_length 60
 set mim_unit {28 28}
-set mim_count 4
-set mim_columns 2
+set mim_count 6
+set mim_columns 3
 
 # device w, in rows of w_row units
 # Every unit keeps its own drain and source diffusion, as in the netlist.
@@ -456,13 +456,13 @@ foreach line [matched p {*}$mirror_grid [concat \
     lappend rows p $line
 }
 
-# cascodes of the I_w mirror
-lappend rows pl [list [list mpwk 10 1 1 DW VBP DWS] [list mpvk 10 1 1 V1 VBP V1S] [list mpnk 10 1 1 NW VBP NWS]]
-
-# I_b source and output stage
-lappend rows p [concat \
-    [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD] \
+# cascodes of the I_w mirror and the low-threshold output stage
+lappend rows pl [concat \
+    [list [list mpwk 10 1 1 DW VBP DWS] [list mpvk 10 1 1 V1 VBP V1S] [list mpnk 10 1 1 NW VBP NWS]] \
     [units mo 3 10 2 VC OUTA VDD]]
+
+# I_b source
+lappend rows p [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD]
 
 # half I_Q source, I_Q diode and its copy
 lappend rows p [concat \
@@ -509,7 +509,7 @@ for {set index 1} {$index <= $tail_count} {incr index} {
 lappend rows n [concat $tail [units mk 2 10 2 VC VBN VSS]]
 
 # ADA drain cascodes and the a device's cascode
-lappend rows n [list [list mca 10 1 1 DA TOP DAC] [list mcb 10 1 1 OUTA TOP OAC] [list mak 40 1 1 VDD TOP VA]]
+lappend rows n [list [list mca 10 1 1 DA CG DAC] [list mcb 10 1 1 OUTA CG OAC] [list mak 40 1 1 VDD TOP VA]]
 
 # extractor a and b units
 foreach line [matched n {*}$extractor_grid [list \
@@ -529,7 +529,7 @@ foreach group [list \
 
 # resistor strips, R_K' and R_K units interleaved and a dummy at each end
 proc resistors {} {
-    global rk_length rk_units rk_prime rz_length
+    global rk_length rk_units rk_prime rg_length
 
     # series units, alternate strips turned so that each joint stays at one end
     set chains {}
@@ -555,7 +555,7 @@ proc resistors {} {
     for {set index 0} {$index < $rk_units} {incr index} {
         lappend strips [lindex [dict get $chains p] $index] [lindex [dict get $chains k] $index]
     }
-    lappend strips [lindex [dict get $chains p] end] $dummy [list rz $rz_length CZ VC]
+    lappend strips [lindex [dict get $chains p] end] $dummy [list rg $rg_length TOP CG]
     return $strips
 }
 
@@ -578,7 +578,8 @@ proc main {} {
         rect nwell {*}$well
     }
     set cursor [expr {$cursor - 1.0}]
-    capacitors $mim_count $mim_columns $mim_unit OUTA CZ
+    capacitors $mim_count $mim_columns $mim_unit OAC VC
+    capacitors 1 $mim_columns $mim_unit CG VSS
 
     # resistor pins leave on metal4 above and below the strips
     set strips [resistors]

@@ -149,3 +149,37 @@ The first model took V_C at the nominal slope code from the core with only the s
 ## Model bench on a mismatch sample
 
 Run on three mismatch samples at tt (a scratch row with `samples = 3`, `--seed 7`), the model bench stopped on two of them, because the conductance of the ΔI sources came out negative, and missed by 4.08 mV on the third. The conductance was taken from two copies of the slope string, whose mismatch between them is far larger than the 50 mV change it measures, and every block deck draws its mismatch for its own devices, not for those of the whole reference. The conductance is now taken from the one string, swept a second time with V_C 50 mV lower. The model describes the nominal part of a corner, and the bench stops with an error on a mismatch sample.
+
+## Buffer wound up on a charge kick
+
+A discharged 10 pF meeting VREF through 100 Ω takes 5 pC, and charge sharing drops VREF by about 180 mV whatever the buffer does. The first class-AB buffer, with an NMOS follower as its pull-up behind two gain stages, brought VREF back in 0.4 µs but then overshot by 10 mV to 16 mV and needed 2.3 µs to 4.3 µs to come within 0.1 % (buffer-alone decks at every corner). A single gain stage driving the follower directly, with more follower current, reached 1.3 µs to 2.1 µs. The cause is the loop's integrator. The error that the dip leaves, about 8 mV·µs to 17 mV·µs, winds up the dominant-pole node, and an integrating loop must return the same area as overshoot before it settles, so the overshoot's size and decay are set by the loop's bandwidth, which the follower's pole at 20 pF holds near 300 kHz at 2 µA to 4 µA. The loop now senses VREF through a 4 MΩ and 11 pF network and takes its fast feedback from a replica follower, half of the output follower, whose small fixed load the kick never reaches. The output follower alone recovers the kick, in 0.8 µs to 1.0 µs, and the loop's margin no longer depends on the load.
+
+## Net name shared by two loops
+
+The top level first named the buffer's feedback node FB, which is also the core amplifier's feedback input from the slope string. The two loops were joined, and VREF settled at 7 mV after power-up. The buffer's node is now BFB, and the buffer's benches use their own name for it as well.
+
+## Loop break at a high-impedance node
+
+With the buffer's feedback taken through the 4 MΩ network, the loop was first broken between FB and INN with the large inductor and capacitor used before. The loop gain came out noisy at ss_cold and ss_cold_lowrc, with single points at −1 + 0j and margins of 0° and −360°, because FB is a high-impedance node at low frequency and the break's element values span more than double precision there. The buffer's benches now break the loop with voltage and current injection, as the core amplifier's bench does.
+
+## Start-up timer cut short by the kick
+
+The filter's bypass timer first took its gate from VBP. The start-up kick pulls VBP to VSS for about 2 µs, so the timer ran at several times its current and opened the bypass after 5 µs to 9 µs, long before V_C settled. A kick made weak enough to spare the timer released before the beta multiplier's own loop had taken over, and the multiplier then fell back toward its zero-current state and took 30 µs to 40 µs to rise again at ss_cold after a 1 µs ramp. The original kick is kept. The timer now sits in the buffer and takes its gate from the buffer's filtered bias VBF, which the kick reaches only through its 3.6 µs time constant.
+
+## Slow tail after start-up
+
+With the replica feedback in place, VREF and the replica leave start-up a few mV apart, and the 44 µs network then took some 200 µs to remove the difference, so the 1 % start-up time at ss_cold after a 1 µs ramp was 46 µs to 61 µs (`signoff sim signoff/kusmo.toml startup_fast`). A switch now ties FB to VREF while the start-up timer runs, so the loop starts as a plain follower and the network takes over once VREF has settled.
+
+## Follower drain overlap and the buffer's rejection
+
+The output follower's drain sits on VDD, so its overlap capacitance couples the supply into its gate NB. With 3.6 pF on NB the buffer alone rejected only 34 dB near 1 MHz (buffer-alone deck at every corner). NB now carries six MIM units, 11 pF, and the buffer alone rejects 40 dB to 42 dB over 10 Hz to 1 MHz. Longer followers were worse, because their larger overlap outweighed their lower drain conductance.
+
+## Core amplifier's output followed the supply
+
+The ADA's PMOS output stage took its gate from OUTA, and its Miller capacitor tied OUTA to V_C above the loop's crossover, so a supply edge fell across the output devices' V_SG. V_C's rejection was 3.4 dB to 6.5 dB at 1 MHz, and a 0.36 V step in 1 µs swung V_C by +565 mV and −844 mV. The compensation capacitor now returns from V_C to OAC, the source of the OUTA-side drain cascode, so OUTA follows VDD through the output devices' gate capacitance. Three failures were met on the way:
+
+- With the regular-threshold output devices OUTA sat only about 0.2 V above the pair's tail, the cascode was in triode at 1.62 V and the compensation acted as plain Miller compensation with no zero, at 22° to 27° of margin at ss_cold and ss_cold_lowrc. The output devices are now low-threshold ones, which lift OUTA about 0.5 V.
+- The 60 µm nulling resistor kept in series with the new capacitor made the path resistive above 75 kHz, and the loop gain flattened at +6 dB (−19° of margin at tt). The resistor was dropped.
+- The cascode gates took the extractor's top node, which carries about −23 dB of supply ripple at 1 MHz, into OAC. They now take it through a 60 µm resistor and one MIM unit. A capacitor from OUTA to VDD, tried as well, lowered the rejection at 1 MHz from 32 dB to 23 dB and was not kept.
+
+The core bench reads the ADA's output leg from a replica device, which must be of the same type as the output devices, or that leg reads almost nothing.
