@@ -93,13 +93,14 @@ def level_deck(header, netlist, v_core):
 
 
 def buffer_deck(header, netlist, v_tap):
-    """Buffer as the follower it is in the reference, into 10 pF."""
+    """Buffer as the follower it is in the reference, into 10 pF, then with its input lower."""
     body = ["xptat vdd 0 vbp vbn kusmo_ptat",
             f"vin inp 0 {v_tap:.6f}",
             "xb vdd 0 vbp inp fb vref fb fast kusmo_buf",
             "cload vref 0 10p",
             ".nodeset v(vbn)=0.45"]
-    return deck("buffer", header, netlist, body, ["v(vref)-v(inp)"], "buffer.dat")
+    lowered = [f"alter vin dc={v_tap - LOWERED_BY:.6f}", SWEEP, "wrdata buffer_lowered.dat v(vref)-v(inp)"]
+    return deck("buffer", header, netlist, body, ["v(vref)-v(inp)"], "buffer.dat", lowered)
 
 
 def model_deck(card):
@@ -215,9 +216,13 @@ def main():
 
     v_tap = v_core_room * (level["r_0"] + 32 * level["r_u"]) / level["r_tot"]
     temps, (offset,) = run(folder, "buffer", buffer_deck(header, netlist, v_tap), vdd, 1)
+    lowered_temps, offset_lowered = measure.read_columns(os.path.join(folder, "buffer_lowered.dat"), 2)
+    if lowered_temps != temps:
+        raise fit.FitError("the lowered buffer sweep has other temperatures")
+    gain = fit.fit_buffer_gain(temps, offset, offset_lowered, LOWERED_BY)
     offset = fit.poly_fit("buffer offset", temps, offset, fit.OFFSET_DEGREE)
 
-    values = fit.parameters(core, slope, conductance, level, offset)
+    values = fit.parameters(core, slope, conductance, level, offset, gain, v_tap)
     card = fit.model_card("kusmo_fit", values)
     with open(os.path.join(folder, "kusmo_fit.mod"), "w") as handle:
         handle.write(card)

@@ -13,6 +13,7 @@ DELTA_I_DEGREE = 4
 R_S_DEGREE = 2
 CONDUCTANCE_DEGREE = 2
 OFFSET_DEGREE = 2
+GAIN_DEGREE = 2
 
 
 class FitError(ValueError):
@@ -100,6 +101,18 @@ def fit_conductance(temps, delta_i, delta_i_lowered, lowered_by):
     return poly_fit("conductance", temps, conductance, CONDUCTANCE_DEGREE)
 
 
+def fit_buffer_gain(temps, offset, offset_lowered, lowered_by):
+    """Change of the buffer's offset a volt of its input, over temperature.
+
+    `offset_lowered` is the offset with the input `lowered_by` volts lower.
+    """
+    if not lowered_by > 0:
+        raise FitError(f"buffer gain: the input must be lowered, not moved by {lowered_by!r} V")
+    temps, offset = checked("buffer gain", temps, offset, GAIN_DEGREE + 2)
+    _, offset_lowered = checked("buffer gain", temps, offset_lowered, GAIN_DEGREE + 2)
+    return poly_fit("buffer gain", temps, (offset - offset_lowered) / lowered_by, GAIN_DEGREE)
+
+
 def fit_level(codes, ratios):
     """R_0, R_u and R_tot in units of R_u, from V_L / V_C at several codes."""
     codes, ratios = checked("level", codes, ratios, 2)
@@ -109,7 +122,7 @@ def fit_level(codes, ratios):
     return {"r_0": float(intercept / slope), "r_u": 1.0, "r_tot": float(1.0 / slope)}
 
 
-def parameters(core, slope, conductance, level, offset):
+def parameters(core, slope, conductance, level, offset, gain, v_tap):
     """Model card parameters from the blocks' fits."""
     di, rs = slope
     values = {}
@@ -119,6 +132,8 @@ def parameters(core, slope, conductance, level, offset):
     values.update({f"rs_{i}": c for i, c in enumerate(rs)})
     values.update(level)
     values.update({f"os_{i}": c for i, c in enumerate(offset)})
+    values.update({f"gb_{i}": c for i, c in enumerate(gain)})
+    values["vl_0"] = v_tap
     for name, value in values.items():
         if not math.isfinite(value):
             raise FitError(f"parameter {name} is not finite")

@@ -9,48 +9,52 @@ module kusmo(VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP
     electrical VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP1, SLP0;
 
     // Every temperature polynomial is in x = (T - t_ref) / 100 K. The defaults
-    // are the typical corner's fit by benches/model_bench.py in the CI run at
-    // commit 7f2d978 (its kusmo_fit.mod).
+    // are the typical corner's fit by benches/model_bench.py (its kusmo_fit.mod),
+    // from the run of the model bench at tt named in the datasheet.
     parameter real t_ref = 27.0;
 
     // core output V_C at the nominal slope code
-    parameter real vc_0 = 0.82092;
-    parameter real vc_1 = -0.0018781;
-    parameter real vc_2 = -0.00133592;
-    parameter real vc_3 = -0.00399472;
-    parameter real vc_4 = -0.00266092;
-    parameter real vc_5 = 0.000950849;
-    parameter real vc_6 = 0.00604279;
+    parameter real vc_0 = 0.821392;
+    parameter real vc_1 = -0.00178167;
+    parameter real vc_2 = -0.00100993;
+    parameter real vc_3 = -0.00445882;
+    parameter real vc_4 = -0.00225821;
+    parameter real vc_5 = 0.00103433;
+    parameter real vc_6 = 0.00590392;
 
     // difference current dI = I_P - I_D into the slope string
-    parameter real di_0 = 5.87487e-08;
-    parameter real di_1 = 2.65482e-07;
-    parameter real di_2 = 1.94686e-09;
-    parameter real di_3 = -5.65372e-09;
-    parameter real di_4 = -4.57995e-09;
+    parameter real di_0 = 5.86667e-08;
+    parameter real di_1 = 2.65508e-07;
+    parameter real di_2 = 1.9392e-09;
+    parameter real di_3 = -5.65118e-09;
+    parameter real di_4 = -4.5807e-09;
 
     // slope string unit R_s
-    parameter real rs_0 = 8607.57 from (0:inf);
-    parameter real rs_1 = 0.0469177;
-    parameter real rs_2 = 0.0191323;
+    parameter real rs_0 = 8607.56 from (0:inf);
+    parameter real rs_1 = 0.0469192;
+    parameter real rs_2 = 0.0191338;
     parameter integer slope_nominal = 8 from [0:15];
 
     // output conductance of the dI sources at the string's top
     parameter real go_0 = 1.73816e-07;
-    parameter real go_1 = -5.61438e-08;
-    parameter real go_2 = 1.49028e-08;
+    parameter real go_1 = -5.61423e-08;
+    parameter real go_2 = 1.49031e-08;
 
     // level string: R_0 below tap 0, R_u a step, R_tot in all, in units
     parameter real r_0 = 468.002 from (0:inf);
-    parameter real r_u = 1.0 from (0:inf);
+    parameter real r_u = 1 from (0:inf);
     parameter real r_tot = 825.001 from (0:inf);
 
-    // buffer offset, VREF - V_L
-    parameter real os_0 = 1.88819e-05;
-    parameter real os_1 = 2.90755e-06;
-    parameter real os_2 = 7.63338e-06;
+    // buffer offset VREF - V_L at the tap voltage vl_0, and its change a volt of V_L
+    parameter real os_0 = -0.0012425;
+    parameter real os_1 = 0.000766571;
+    parameter real os_2 = 6.75653e-05;
+    parameter real gb_0 = -0.0101754;
+    parameter real gb_1 = -0.00305007;
+    parameter real gb_2 = -0.00571962;
+    parameter real vl_0 = 0.497814;
 
-    real x, v_half, v_core_nominal, delta_i, r_s, g_o, v_fb, delta_i_code, v_core, tap_ratio, offset;
+    real x, v_half, v_core_nominal, delta_i, r_s, g_o, v_fb, delta_i_code, v_core, tap_ratio, v_level, offset;
     integer level, slope;
 
     analog begin
@@ -86,7 +90,8 @@ module kusmo(VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP
 
         // V_L = V_C (R_0 + k_l R_u) / R_tot, then the buffer
         tap_ratio = (r_0 + level * r_u) / r_tot;
-        offset = os_0 + x * (os_1 + x * os_2);
-        V(VREF, VSS) <+ v_core * tap_ratio + offset;
+        v_level = v_core * tap_ratio;
+        offset = os_0 + x * (os_1 + x * os_2) + (gb_0 + x * (gb_1 + x * gb_2)) * (v_level - vl_0);
+        V(VREF, VSS) <+ v_level + offset;
     end
 endmodule

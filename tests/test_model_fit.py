@@ -80,6 +80,30 @@ def test_fit_conductance_refuses_a_swapped_order():
         fit.fit_conductance(TEMPS, current, lowered, -0.05)
 
 
+def test_fit_buffer_gain_recovers_a_known_gain():
+    # -10 mV a volt at 27 C, falling to -20 mV a volt a hundred kelvin higher
+    offset = fit.poly_value([-1e-3, 2e-4], TEMPS)
+    gain = fit.poly_value([-0.01, -0.01], TEMPS)
+    lowered = [o - g * 0.05 for o, g in zip(offset, gain)]
+    found = fit.fit_buffer_gain(TEMPS, offset, lowered, 0.05)
+    assert found[0] == pytest.approx(-0.01, rel=1e-6)
+    assert found[1] == pytest.approx(-0.01, rel=1e-5)
+    assert abs(found[2]) < 1e-9
+    # the lowered sweep in place of the first turns the gain's sign
+    swapped = fit.fit_buffer_gain(TEMPS, lowered, offset, 0.05)
+    assert swapped[0] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_fit_buffer_gain_refuses_bad_data():
+    offset = fit.poly_value([-1e-3, 2e-4], TEMPS)
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer_gain(TEMPS, offset, offset, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer_gain(TEMPS, offset, list(offset)[:-1], 0.05)
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer_gain(TEMPS, offset, [math.nan] * len(offset), 0.05)
+
+
 def test_fit_level_recovers_the_string():
     codes = [0, 32, 63]
     ratios = [(468 + code) / 825 for code in codes]
@@ -117,7 +141,9 @@ def test_largest_error_needs_every_point():
 
 def test_parameters_refuse_a_value_that_is_not_finite():
     with pytest.raises(fit.FitError):
-        fit.parameters([0.8, math.nan], ([0.0], [8600.0]), [2e-7], {"r_0": 468.0}, [0.0])
+        fit.parameters([0.8, math.nan], ([0.0], [8600.0]), [2e-7], {"r_0": 468.0}, [0.0], [0.0], 0.5)
+    with pytest.raises(fit.FitError):
+        fit.parameters([0.8], ([0.0], [8600.0]), [2e-7], {"r_0": 468.0}, [0.0], [math.inf], 0.5)
 
 
 def test_poly_fit_refuses_bad_data():

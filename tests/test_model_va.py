@@ -41,7 +41,8 @@ def expected(values, level, slope, temp):
     delta_i_code = delta_i * (1 - poly("go", 3) * r_s * (values["slope_nominal"] - slope))
     v_core = v_fb - slope * r_s * delta_i_code
     ratio = (values["r_0"] + level * values["r_u"]) / values["r_tot"]
-    return v_core * ratio + poly("os", 3)
+    v_level = v_core * ratio
+    return v_level + poly("os", 3) + poly("gb", 3) * (v_level - values["vl_0"])
 
 
 def simulate(folder, pins):
@@ -85,9 +86,9 @@ def test_model_follows_its_equations(tmp_path):
 def test_model_defaults_give_the_typical_part(tmp_path):
     temps, (nominal, high_level, high_slope) = simulate(
         tmp_path, [code_fractions(32, 8), code_fractions(33, 8), code_fractions(32, 15)])
-    # untrimmed output near 0.4976 V, one level step 0.2 % of the tap ratio
+    # untrimmed output near 0.4966 V, one level step 0.2 % of the tap ratio
     room = expected(defaults(), 32, 8, 27.0)
-    assert room == pytest.approx(0.4976, abs=0.0005)
+    assert room == pytest.approx(0.4966, abs=0.0005)
     assert high_level[1] / nominal[1] == pytest.approx(501 / 500, rel=1e-4)
     # a higher slope code lowers the output at 125 C and raises it at -40 C
     assert high_slope[-1] < nominal[-1] - 1e-3
