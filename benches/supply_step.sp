@@ -1,11 +1,11 @@
 supply_step: output after a fast supply step, 1.62 V to 1.98 V and back, 1 us edges
 .include ip/kusmo.spice
 
-* settled at 1.62 V, step up at 100 us and down at 200 us, codes 32 and 8
+* settled at 1.62 V, step up at 30 us and down at 80 us, codes 32 and 8
 * The step spans the supply range at every corner, so the corner's vdd is
 * not used. The post in signoff/kusmo.toml and doc/plots.py repeat the edges.
-vdd vdd 0 pwl(0 1.62 100u 1.62 101u 1.98 200u 1.98 201u 1.62)
-vhi hi 0 pwl(0 1.62 100u 1.62 101u 1.98 200u 1.98 201u 1.62)
+vdd vdd 0 pwl(0 1.62 30u 1.62 31u 1.98 80u 1.98 81u 1.62)
+vhi hi 0 pwl(0 1.62 30u 1.62 31u 1.98 80u 1.98 81u 1.62)
 rl5 hi l5 1k
 rl4 0 l4 1k
 rl3 0 l3 1k
@@ -30,7 +30,7 @@ cload vref 0 10p
 .control
 set num_threads=1
 save v(vref) v(vdd)
-tran 10n 300u 0 20n
+tran 10n 130u 0 20n
 wrdata supply_step.dat v(vref) v(vdd)
 .endc
 .end

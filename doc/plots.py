@@ -22,7 +22,7 @@ SUPPLY_ENDS = ("1.62", "1.98")
 TARGET_V = 0.5
 
 # edges of benches/supply_step.sp, start and end
-STEP_EDGES = {"rise": (100e-6, 101e-6), "fall": (200e-6, 201e-6)}
+STEP_EDGES = {"rise": (30e-6, 31e-6), "fall": (80e-6, 81e-6)}
 
 # switch edge of benches/kick.sp, and the loads of benches/buf_load.sp
 KICK_AT = 2e-6
