@@ -433,9 +433,12 @@ def main(argv):
         times, vref, _, charge = read_columns(path, 4)
         dip, level, final = kick_response(times, vref, charge, start)
         after = [(t, v) for t, v in zip(times, vref) if t >= start]
+        # The 0.1 % band is taken about the level before the kick, which a converter
+        # calibrated to, and the 122 uV band about the record's end.
         print(f"kick_level_v = {level:.6f}")
         print(f"kick_dip_mv = {dip * 1e3:.2f}")
-        print(f"kick_settle_us = {settle_time(*zip(*after), start, final, 0.001) * 1e6:.3f}")
+        print(f"kick_shift_mv = {(final - level) * 1e3:.3f}")
+        print(f"kick_settle_us = {settle_time(*zip(*after), start, level, 0.001) * 1e6:.3f}")
         print(f"kick_122uv_us = {settle_time(*zip(*after), start, final, 122e-6 / abs(final)) * 1e6:.3f}")
     elif kind == "double":
         # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat

@@ -100,11 +100,13 @@ xcne NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcnf NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback network, FB closed to INN by the top level
-* FB takes VREF through 4 Mohm below about 3.6 kHz and the replica through
+* FB takes VREF through 8 Mohm below about 1.8 kHz and the replica through
 * 11 pF above it. A charge kick at VREF reaches the loop only through the
-* 44 us time constant, so the follower alone recovers it and the loop does
-* not wind up. The replica's small fixed load keeps the loop's margin the same
-* from 1 pF to 20 pF.
+* 88 us time constant, so the follower alone recovers it and the loop does
+* not wind up. The dip's area still moves FB by that area over 88 us, about
+* 0.25 mV after a 10 pF kick, which the loop then returns to VREF. The
+* replica's small fixed load keeps the loop's margin the same from 1 pF to
+* 20 pF.
 xcfa RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfb RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfc RPL FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -150,11 +152,51 @@ xrf35 RF35 RF36 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf36 RF36 RF37 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf37 RF37 RF38 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf38 RF38 RF39 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrf39 RF39 FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf39 RF39 RF40 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf40 RF40 RF41 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf41 RF41 RF42 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf42 RF42 RF43 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf43 RF43 RF44 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf44 RF44 RF45 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf45 RF45 RF46 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf46 RF46 RF47 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf47 RF47 RF48 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf48 RF48 RF49 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf49 RF49 RF50 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf50 RF50 RF51 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf51 RF51 RF52 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf52 RF52 RF53 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf53 RF53 RF54 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf54 RF54 RF55 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf55 RF55 RF56 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf56 RF56 RF57 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf57 RF57 RF58 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf58 RF58 RF59 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf59 RF59 RF60 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf60 RF60 RF61 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf61 RF61 RF62 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf62 RF62 RF63 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf63 RF63 RF64 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf64 RF64 RF65 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf65 RF65 RF66 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf66 RF66 RF67 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf67 RF67 RF68 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf68 RF68 RF69 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf69 RF69 RF70 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf70 RF70 RF71 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf71 RF71 RF72 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf72 RF72 RF73 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf73 RF73 RF74 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf74 RF74 RF75 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf75 RF75 RF76 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf76 RF76 RF77 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf77 RF77 RF78 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf78 RF78 RF79 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrf79 RF79 FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * feedback bypass, on while FAST is high
 * The start-up transient leaves VREF and the replica apart by a few mV, which
-* the 44 us path would take some 200 us to remove. With FB tied to VREF until
+* the 88 us path would take some 400 us to remove. With FB tied to VREF until
 * the timer runs out, the loop starts as a plain follower.
 xmsw OUT FAST FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

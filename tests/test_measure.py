@@ -587,10 +587,24 @@ def test_command_line_kick_case(tmp_path):
         depth = 0.2 - 50e-6
         assert float(figures["kick_dip_mv"]) == pytest.approx(200, rel=1e-3)
         assert float(figures["kick_level_v"]) == pytest.approx(0.5, abs=1e-6)
-        assert float(figures["kick_settle_us"]) == pytest.approx(tau * math.log(depth / (0.49995e-3)) * 1e6, rel=0.01)
+        # 0.1 % of the 0.5 V level, less the 50 uV that the record ends below it
+        assert float(figures["kick_settle_us"]) == pytest.approx(tau * math.log(depth / 0.45e-3) * 1e6, rel=0.01)
+        assert float(figures["kick_shift_mv"]) == pytest.approx(-0.05, abs=1e-4)
         assert float(figures["kick_122uv_us"]) == pytest.approx(tau * math.log(depth / 122e-6) * 1e6, rel=0.01)
         expected[tau] = float(figures["kick_settle_us"])
     assert expected[0.6e-6] == pytest.approx(2 * expected[0.3e-6], rel=0.01)
+
+
+def test_command_line_kick_counts_a_lasting_shift(tmp_path):
+    print("an output that ends 0.6 mV above its level never settles within 0.1 % of it")
+    for shift, settled in ((0.6e-3, False), (0.4e-3, True)):
+        write_kick(tmp_path, shift=shift)
+        figures = figures_of(run_measure(tmp_path, "kick", "kick.dat", "2"))
+        assert float(figures["kick_shift_mv"]) == pytest.approx(shift * 1e3, abs=1e-4)
+        assert (float(figures["kick_settle_us"]) < 5) == settled
+    # the same shift below the level counts alike
+    write_kick(tmp_path, shift=-0.6e-3)
+    assert float(figures_of(run_measure(tmp_path, "kick", "kick.dat", "2"))["kick_settle_us"]) == pytest.approx(10, abs=0.01)
 
 
 def test_command_line_kick_fails_on_bad_input(tmp_path):
