@@ -1,8 +1,8 @@
 # KUSMO 0.5 V trimmed voltage reference
 
-KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 27.6 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 12 to 20 ppm/°C at the process corners.
+KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 28.4 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 12.4 to 26.2 ppm/°C at the process corners. A discharged 10 pF meeting VREF is recovered to within 0.1 % of its level before the kick in at most 1.5 µs.
 
-The output is set by a threshold-voltage extractor and a weak-inversion device, which together cancel most of the temperature drift, and an asymmetric amplifier adds a PTAT-squared term against the remaining curvature. The slope code sets the amplifier's feedback tap and with it the PTAT term. The level code selects a tap of a resistor string below the amplifier's output V_C, and a unity-gain buffer drives VREF from that tap.
+The output is set by a threshold-voltage extractor and a weak-inversion device, which together cancel most of the temperature drift, and an asymmetric amplifier adds a PTAT-squared term against the remaining curvature. The slope code sets the amplifier's feedback tap and with it the PTAT term. The level code selects a tap of a resistor string below the amplifier's output V_C. A low-pass filter between the tap and the buffer keeps the core's noise and supply feed-through from VREF, and a unity-gain buffer drives VREF from the filtered tap. The buffer's output device is an NMOS source follower, which sources many times its quiescent current when a converter draws charge, and its loop senses VREF slowly through a resistor and fast through a replica follower, so that a charge kick never reaches the loop.
 
 ## Pins
 
@@ -22,54 +22,55 @@ The code pins take static CMOS levels from VSS to VDD. Each pin has a weak long-
 |---|---|---|---|---|
 | Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | −40 | 27 | 125 | °C |
-| Load capacitance on VREF | | 10 | | pF |
+| Load capacitance on VREF | 1 | 10 | 20 | pF |
 | Supply ramp time, 0 V to VDD | 1 µs | 10 µs | 10 ms | |
 
-Every figure below was simulated with 10 pF on VREF and with each code pin driven to VSS or VDD through 1 kΩ. Intermediate pin levels were not simulated. The reference has no enable pin and starts by itself when VDD rises. Start-up was simulated from 1 µs, 10 µs and 10 ms ramps and after a 20 µs dip to 0 V.
+Every figure below was simulated with 10 pF on VREF, unless the row names another load, and with each code pin driven to VSS or VDD through 1 kΩ. Intermediate pin levels were not simulated. The reference has no enable pin and starts by itself when VDD rises. Start-up was simulated from 1 µs and 10 µs ramps on this version, and from a 10 ms ramp and after a 20 µs dip to 0 V on an earlier one (see `doc/design.md`).
 
 ## Electrical characteristics
 
 Every figure is a simulation in ngspice with the SKY130 models. "Extracted" means that the core (extractor, weak-inversion device, resistors R_K and R_K' and the asymmetric amplifier) was simulated from its drawn layout with capacitance extracted, and every other block from its schematic with estimated wire loads. The corners are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C), ff_hot (fast, 1.98 V, 125 °C) and ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C). Min and max are taken over these corners, and where a mismatch run is named, over its samples as well. The runs are:
 
-- **CI** — `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit 7f2d978, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
-- **curves** — `make curves` (supply step and noise) at commit 6f1def8, core extracted, whose circuit is the same.
-- **power** — `make power` at commit e62c2b8, core extracted, whose circuit is the same.
-- **model** — the model's own equations with the defaults of `model/kusmo.va`, the typical fit of the CI run.
+- **CI**: `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit ccb5c58, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
+- **model**: the model's own equations with the defaults of `model/kusmo.va`, the typical fit of `signoff sim signoff/kusmo.toml model` at commit 36dd0e1, whose circuit is that of the CI run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, kind |
 |---|---|---|---|---|---|---|
-| Output voltage after trim | 27 °C, nominal part of each corner | 0.49986 | 0.49986 | 0.50029 | V | CI, extracted |
-| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.057 (sigma) | 0.107 | % | CI, extracted |
-| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.969 | % | CI, extracted |
-| TC after trim, box method | −40 °C to 125 °C, nominal part | 11.9 | 13.8 | 19.7 | ppm/°C | CI, extracted |
-| Output before trim | level 32, slope 8, 27 °C at tt, each corner's own temperature elsewhere | 0.4734 | 0.4976 | 0.5213 | V | CI, extracted |
-| Output before trim, mismatch | 30 samples at tt, 27 °C | −3.30 | −0.37 (mean), 1.48 (sigma) | +3.19 | % | CI, extracted |
+| Output voltage after trim | 27 °C, nominal part of each corner | 0.49955 | 0.49955 | 0.49983 | V | CI, extracted |
+| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.058 (sigma) | 0.097 | % | CI, extracted |
+| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.140 | % | CI, extracted |
+| TC after trim, box method | −40 °C to 125 °C, nominal part | 12.4 | 25.7 | 26.2 | ppm/°C | CI, extracted |
+| Output before trim | level 32, slope 8, 27 °C at tt, each corner's own temperature elsewhere | 0.4744 | 0.4967 | 0.5219 | V | CI, extracted |
+| Output before trim, mismatch | 30 samples at tt, 27 °C | −2.64 | −0.50 (mean), 1.13 (sigma) | +2.24 | % | CI, extracted |
 | Level step | tap ratio a code | | 0.200 | | % | model |
 | Level range | codes 0 to 63, against code 32 | −6.4 | | +6.2 | % | model |
-| Slope step | change of V(125 °C) − V(27 °C) a code, at tt | | −1.44 | | mV | model |
-| Supply change, trimmed part | 1.62 V to 1.98 V at 27 °C | 0.032 | 0.040 | 0.113 | % | CI, extracted |
-| PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 48.1 | 59.6 | 63.1 | dB | CI, extracted |
-| PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 400 kHz | 9.6 | | 12.5 | dB | CI, extracted |
-| Supply current | settled after power-up | 22.0 | 27.6 | 36.9 | µA | CI, extracted |
-| Start-up, within 1 % | after a 10 µs ramp ends | 3.7 | 14.8 | 25.5 | µs | CI, extracted |
-| Start-up, within 1 % | after a 1 µs ramp ends, ss_cold and ff_hot | 9.0 | | 25.5 | µs | CI, extracted |
-| Start-up, 10 ms ramp | ss_cold and ff_hot | | settled before the ramp ends | | | power, extracted |
-| Recovery from a 20 µs dip to 0 V, within 1 % | after VDD returns, tt and ss_cold | | 17.3 | 25.9 | µs | power, extracted |
-| Output noise | 0.1 Hz to 10 Hz, .noise estimate | 28.2 | 33.9 | 43.2 | µV rms | curves, extracted |
-| Output noise | 10 Hz to 1 MHz, .noise estimate | 131.1 | 164.8 | 214.2 | µV rms | curves, extracted |
-| Output noise density | 1 kHz, .noise estimate | 413 | 483 | 598 | nV/√Hz | curves, extracted |
-| Supply step response, peak | 1.62 V to 1.98 V in 1 µs, tt and ss_cold | | +144.3 | +146.0 | mV | curves, extracted |
-| Supply step response, within 0.1 % | after the rising edge ends, tt and ss_cold | | 10.1 | 14.3 | µs | curves, extracted |
-| Buffer phase margin | 10 pF | 65.6 | 73.0 | 82.5 | ° | CI, extracted |
-| Core amplifier phase margin | least of slope codes 0, 8 and 15 | 86.8 | 91.8 | 95.4 | ° | CI, extracted |
-| Core amplifier phase margin, mismatch | 12 samples at ss_cold_lowrc | 82.6 | | | ° | CI, extracted |
-| Buffer offset, mismatch | 30 samples at tt | | 0.572 (sigma) | | mV | CI, extracted |
-| Output change, every code pin open | against the nominal codes driven | | | 1.3e-6 | % | CI, extracted |
-| Model against transistors | −40 °C to 125 °C, five code pairs | 0.043 | 0.043 | 0.078 | mV | CI, extracted |
+| Supply change, trimmed part | 1.62 V to 1.98 V at 27 °C | 0.094 | 0.113 | 0.138 | % | CI, extracted |
+| PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 44.6 | 62.2 | 74.0 | dB | CI, extracted |
+| PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 1 MHz | 41.8 | 42.8 | 43.7 | dB | CI, extracted |
+| Supply step response, peak | 1.62 V to 1.98 V and back, 1 µs edges | 1.47 | 1.80 | 1.86 | mV | CI, extracted |
+| Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.4 | 20.3 | µs | CI, extracted |
+| Supply current | settled after power-up | 22.6 | 28.4 | 38.1 | µA | CI, extracted |
+| Start-up, within 1 % | after a 10 µs ramp ends | 16.0 | 23.1 | 30.7 | µs | CI, extracted |
+| Start-up, within 1 % | after a 1 µs ramp ends | 19.0 | 29.7 | 29.7 | µs | CI, extracted |
+| Highest VREF at power-up | 10 µs ramp | 0.474 | 0.497 | 0.522 | V | CI, extracted |
+| Highest VREF at power-up | 1 µs ramp | 0.474 | 0.497 | 0.530 | V | CI, extracted |
+| Charge kick, dip | discharged 10 pF through 100 Ω, 10 pF load | 173.9 | 187.2 | 190.6 | mV | CI, extracted |
+| Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 1.06 | 1.43 | 1.47 | µs | CI, extracted |
+| Charge kick, within 122 µV | of VREF 10 µs after the switch closes | 1.50 | 2.01 | 2.11 | µs | CI, extracted |
+| Charge kick, shift | VREF 10 µs after the switch closes, against the level before | 0.17 | 0.23 | 0.32 | mV | CI, extracted |
+| Buffer phase margin | 1 pF, 10 pF and 20 pF | 95.8 | 99.5 | 99.6 | ° | CI, extracted |
+| Core amplifier phase margin | least of slope codes 0, 8 and 15 | 80.1 | 83.6 | 86.7 | ° | CI, extracted |
+| Core amplifier phase margin, mismatch | 12 samples at ss_cold_lowrc | 79.5 | | | ° | CI, extracted |
+| Buffer offset, mismatch | 30 samples at tt | | 0.548 (sigma) | | mV | CI, extracted |
+| Output noise | 0.1 Hz to 10 Hz, .noise estimate, tt | | 33.5 | | µV rms | CI, extracted |
+| Output noise | 10 Hz to 1 MHz, .noise estimate, tt | | 64.5 | | µV rms | CI, extracted |
+| Output noise density | 1 kHz, .noise estimate, tt | | 583 | | nV/√Hz | CI, extracted |
+| Output change, every code pin open | against the nominal codes driven | | | 2.4e-4 | % | CI, extracted |
+| Model against transistors | −40 °C to 125 °C, five code pairs | 0.106 | 0.193 | 0.326 | mV | CI, extracted |
 
 Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
 
-The supply current is that of the whole reference at the corner's supply after power-up. At ff_hot it rises to 36.9 µA, because the PTAT bias currents grow with temperature.
+The supply current is that of the whole reference at the corner's supply after power-up. It keeps 1.6 µA (5.5 %) of the 30 µA limit at typical. A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 38.1 µA, because the PTAT bias currents grow with temperature.
 
 ## Trim
 
@@ -84,13 +85,13 @@ You trim a part at two temperatures, 125 °C and 27 °C, with six readings of VR
 
 Round halves away from zero. `trim/procedure.py` holds the same procedure (`run_trim`), and the sign-off runs it on every simulated part through `benches/trim_bench.py`.
 
-The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners alone need codes from 12 (ss_cold_lowrc) to 53 (ff_hot), and mismatch spreads the untrimmed output with a sigma of about 1.5 % (7 codes), so a part at the slow and cold or the fast and hot edge of the process can run out of level code. In the CI run, 4 of the 36 mismatch samples at the extreme corners clamped, and the worst was left 0.969 % from 0.5 V (ff_hot sample 9). Every one of the 30 samples at tt trimmed to within 0.107 %.
+The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners alone need codes from 11 (ss_cold_lowrc) to 54 (ff_hot), and mismatch spreads the untrimmed output with a sigma of about 1.1 % (6 codes), so a part at the slow and cold or the fast and hot edge of the process can run out of level code. In the CI run, 2 of the 36 mismatch samples at the extreme corners clamped (ff_hot sample 9 at 63 and ss_cold_lowrc sample 11 at 0), and both still trimmed to within 0.3 % (0.046 % and 0.140 %). Every one of the 30 samples at tt trimmed to within 0.097 %.
 
 ## Behavioural model
 
 `model/kusmo.va` is a Verilog-A model of the reference for system simulation. It gives VREF from the temperature and both codes, and has the same pins in the same order as the subcircuit `kusmo` in `ip/kusmo.spice`. It reads each code pin against VDD/2. It holds no dynamics, supply dependence, noise, supply current or mismatch, so use the transistor netlist where those matter. A fit describes the nominal part of one corner. The bench refuses a mismatch sample, because each of its block decks would draw other mismatch than the whole reference.
 
-The model follows the circuit's equations. The core output at the nominal slope code, V_C,nom(T), is a polynomial in temperature. The amplifier holds its feedback tap at V_FB = V_C,nom + 8·R_s·ΔI, and at slope code k_s the string drops k_s·R_s·ΔI(k_s) from there to V_C, where ΔI = I_P − I_D is the current that the slope string carries and R_s its unit resistance. ΔI(k_s) includes the change that the output conductance of its sources gives when the string's top moves with the code. The level tap then gives V_L = V_C·(R_0 + k_l·R_u)/R_tot, and the buffer adds its offset.
+The model follows the circuit's equations. The core output at the nominal slope code, V_C,nom(T), is a polynomial in temperature. The amplifier holds its feedback tap at V_FB = V_C,nom + 8·R_s·ΔI, and at slope code k_s the string drops k_s·R_s·ΔI(k_s) from there to V_C, where ΔI = I_P − I_D is the current that the slope string carries and R_s its unit resistance. ΔI(k_s) includes the change that the output conductance of its sources gives when the string's top moves with the code. The level tap then gives V_L = V_C·(R_0 + k_l·R_u)/R_tot, and the buffer adds its offset, which changes with V_L by a fitted gain term (about −10 mV a volt at tt, because the input pair's drains sit at different voltages and follow the output on one side only).
 
 Compile it with OpenVAF (`make model` writes `build/model/kusmo.osdi`) and load it in ngspice before the netlist is read:
 
@@ -102,59 +103,77 @@ pre_osdi build/model/kusmo.osdi
 nref vdd 0 vref lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 kusmo_tt
 ```
 
-The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
+The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower, swept again with its input 50 mV lower for the gain term. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
 
 | Corner | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|
-| Largest \|model − transistors\| (mV) | 0.043 | 0.043 | 0.078 | 0.051 |
-| Where (level, slope, temperature) | 0, 0, 125 °C | 63, 15, −40 °C | 0, 0, 125 °C | 0, 0, 125 °C |
+| Largest \|model − transistors\| (mV) | 0.193 | 0.106 | 0.326 | 0.232 |
+| Where (level, slope, temperature) | 63, 0, 125 °C | 63, 0, 125 °C | 63, 0, 125 °C | 63, 0, 125 °C |
 
-The figures come from the CI run, with the core extracted. The bench took 5 to 6 minutes a corner in the CI run, most of it in the transistor reference.
+The figures come from the CI run, with the core extracted. The bench took about 5 minutes a corner, most of it in the transistor reference. The model holds no output resistance, so it gives VREF with no load; the charge kick and the load regulation are in the transistor netlist only.
+
+## Using VREF with a converter
+
+A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 174 mV to 191 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 1.06 µs to 1.47 µs at the four corners (CI). A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for any load from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
+
+The loop senses VREF itself through an 88 µs network, so each kick leaves VREF a little above its level before the kick, by the dip's area over 88 µs. That shift is 0.17 mV to 0.32 mV after a 10 pF kick, and it decays with the same time constant. VREF is within 122 µV of its value 10 µs after the kick in 1.50 µs to 2.11 µs, and within 122 µV of its level before the kick only once the shift has decayed. Under continuous conversion the loop holds the average of VREF, so VREF between kicks settles above its idle level by about the dip's area times the conversion rate. The shift grows with the rate and the charge a conversion draws, and it is constant at a constant rate, so a converter that calibrates its reference at its own conversion rate does not see it. No kick train was simulated in the sign-off.
+
+You need a reservoir capacitor on VREF when a bit trial must settle faster than the buffer recovers, or when the shift with the conversion rate matters to you. A capacitor C_R on VREF holds the dip of a trial that draws the charge Q near Q/C_R, so half an LSB of a 12-bit converter (61 µV) for a 5 pC trial needs about 82 nF. The buffer recharges it between trials with the follower's time constant, about C_R times 35 mV over 2 µA. No load above 20 pF was simulated on this version, and the buffer's margin with such a capacitor was not checked.
 
 ## Curves
 
-The curves are drawn by `doc/plots.py` (`make plots`) from the runs named in each caption.
+The curves are drawn by `doc/plots.py` (`make plots`) from the CI run.
 
-TC after trim at every corner, nominal part (CI):
+TC after trim at every corner, nominal part:
 
 ![Trimmed output against temperature](vref_temperature.png)
 
-Untrimmed and trimmed output of the 30 mismatch samples at tt, at 27 °C (CI):
+Untrimmed and trimmed output of the 30 mismatch samples at tt, at 27 °C:
 
 ![Mismatch spread](vref_mismatch.png)
 
-Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes (CI). The rejection is flat at 48 dB to 89 dB up to about 1 kHz and falls to its least, 9.6 dB to 12.5 dB, near 400 kHz:
+Charge kick at tt and ss_cold, against the level before the kick. The lower panel shows the ±0.1 % band and the 2 µs mark:
+
+![Charge kick](kick.png)
+
+Buffer phase margin against the load on VREF, with the buffer fed from level tap 32 through the filter:
+
+![Buffer margin against load](buffer_margin.png)
+
+Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes. The rejection is 44.6 dB to 89 dB at low frequency and falls to its least, 41.8 dB to 43.7 dB, near 1 MHz:
 
 ![Supply rejection](psrr.png)
 
-Power-up from a 10 µs supply ramp, nominal codes (CI). The output overshoots to between 0.84 V and 1.35 V before it settles, so a converter must not sample until 30 µs after the ramp ends:
-
-![Power-up](startup.png)
-
-Response to a fast supply step from 1.62 V to 1.98 V with a 1 µs edge and back, nominal codes (curves). DR16 of the design review table covers it:
+Response to a supply step from 1.62 V to 1.98 V with a 1 µs edge and back, nominal codes:
 
 ![Supply step](supply_step.png)
 
-Output noise density, nominal codes (curves). These are estimates from ngspice's small-signal `.noise` analysis at the operating point. Flicker noise dominates up to about 1 kHz:
+Power-up from a 10 µs supply ramp, nominal codes. VREF rises without overshoot once the buffer's bias and the filtered tap are up:
+
+![Power-up](startup.png)
+
+Output noise density at tt, nominal codes, with the filter in place. These are estimates from ngspice's small-signal `.noise` analysis at the operating point. Flicker noise dominates up to about 1 kHz:
 
 ![Output noise](noise.png)
 
-Model error against the transistors, the largest of the five code pairs at each temperature (CI):
+Model error against the transistors, the largest of the five code pairs at each temperature:
 
 ![Model error](model_error.png)
 
 ## Supply disturbances
 
-The reference rejects slow supply changes well (48 dB or more at 1 kHz), but fast edges reach the output. A 0.36 V step with a 1 µs edge moves VREF by up to 146 mV, and VREF comes back within 0.1 % 10.1 µs (tt) and 14.3 µs (ss_cold) after the edge ends (curves). The falling step moves it by up to 69 mV for 4.5 µs. In that run the core amplifier's output leaves its operating point by more than 0.6 V before its loop recovers. Where the supply can step, filter VDD of the reference, or hold conversions until VREF has settled again. Slower edges were not simulated.
+A 0.36 V supply step with a 1 µs edge moves VREF by at most 1.9 mV, and VREF is back within 0.1 % 6.2 µs to 20.3 µs after the edge ends (CI). The core amplifier's output stage follows VDD through its gate capacitance, the filter between the level tap and the buffer takes most of what remains on V_C, and the buffer's follower sees the supply only through its drain. The least rejection, 41.8 dB near 1 MHz, comes from the follower's drain overlap into its gate node.
 
 ## Layout
 
-The core is drawn, 123.7 µm × 535.4 µm (66,244 µm²), with matched groups in common-centroid arrays, dummies at every row end, and a substrate guard ring. It passes DRC in KLayout and Magic and matches its schematic in LVS. The other blocks (beta multiplier, squarer, strings, decoders and buffer) are schematics. Their layout is not drawn yet.
+The core is drawn, 131.7 µm × 568.5 µm (74,882 µm² by the sign-off's figure), with matched groups in common-centroid arrays, dummies at every row end, and a substrate guard ring. It passes DRC in KLayout and Magic and matches its schematic in LVS. The other blocks (beta multiplier, squarer, strings, decoders, filter and buffer) are schematics. Their layout is not drawn yet. `doc/design.md` describes the drawing.
 
 ![Core layout](kusmo_core_layout.png)
 
 ## Limitations
 
-- The level range does not hold four sigma of mismatch at the extreme corners, so some slow-cold and fast-hot parts clamp their level code and trim only to within about 1 % (see Trim). The untrimmed output's mismatch sigma is about 1.5 %, against the 0.6 % that the range needs.
-- Fast supply edges disturb VREF for up to 14 µs (see Supply disturbances).
+- The level range does not hold four sigma of mismatch at the extreme corners, so some slow-cold and fast-hot parts clamp their level code (see Trim). The untrimmed output's mismatch sigma is about 1.1 %, against the 0.6 % that the range needs.
+- After a charge kick VREF stays up to 0.32 mV above its idle level and returns with an 88 µs time constant, and under continuous conversion it sits above its idle level by an amount that grows with the conversion rate (see Using VREF with a converter).
+- The output noise from 10 Hz to 1 MHz is 64.5 µV rms at tt, above the 60 µV rms aimed at. The larger devices of the mismatch work are expected to lower it.
+- The trimmed output moves up to 0.138 % over the supply range at 27 °C (ss_cold_lowrc), close to the 0.15 % allowed. The supply change at −40 °C and 125 °C was not read on this version.
 - Only the core is drawn. The figures take every other block from its schematic with estimated wire loads.

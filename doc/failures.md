@@ -152,7 +152,7 @@ Run on three mismatch samples at tt (a scratch row with `samples = 3`, `--seed 7
 
 ## Buffer wound up on a charge kick
 
-A discharged 10 pF meeting VREF through 100 Ω takes 5 pC, and charge sharing drops VREF by about 180 mV whatever the buffer does. The first class-AB buffer, with an NMOS follower as its pull-up behind two gain stages, brought VREF back in 0.4 µs but then overshot by 10 mV to 16 mV and needed 2.3 µs to 4.3 µs to come within 0.1 % (buffer-alone decks at every corner). A single gain stage driving the follower directly, with more follower current, reached 1.3 µs to 2.1 µs. The cause is the loop's integrator. The error that the dip leaves, about 8 mV·µs to 17 mV·µs, winds up the dominant-pole node, and an integrating loop must return the same area as overshoot before it settles, so the overshoot's size and decay are set by the loop's bandwidth, which the follower's pole at 20 pF holds near 300 kHz at 2 µA to 4 µA. The loop now senses VREF through a 4 MΩ and 11 pF network and takes its fast feedback from a replica follower, half of the output follower, whose small fixed load the kick never reaches. The output follower alone recovers the kick, in 0.8 µs to 1.0 µs, and the loop's margin no longer depends on the load.
+A discharged 10 pF meeting VREF through 100 Ω takes 5 pC, and charge sharing drops VREF by about 180 mV whatever the buffer does. The first class-AB buffer, with an NMOS follower as its pull-up behind two gain stages, brought VREF back in 0.4 µs but then overshot by 10 mV to 16 mV and needed 2.3 µs to 4.3 µs to come within 0.1 % (buffer-alone decks at every corner). A single gain stage driving the follower directly, with more follower current, reached 1.3 µs to 2.1 µs. The cause is the loop's integrator. The error that the dip leaves, about 8 mV·µs to 17 mV·µs, winds up the dominant-pole node, and an integrating loop must return the same area as overshoot before it settles, so the overshoot's size and decay are set by the loop's bandwidth, which the follower's pole at 20 pF holds near 300 kHz at 2 µA to 4 µA. The loop now senses VREF through a 4 MΩ and 11 pF network (8 MΩ since, see below) and takes its fast feedback from a replica follower, half of the output follower, whose small fixed load the kick never reaches. The output follower alone recovers the kick, in 0.8 µs to 1.0 µs, and the loop's margin no longer depends on the load.
 
 ## Net name shared by two loops
 
@@ -168,7 +168,7 @@ The filter's bypass timer first took its gate from VBP. The start-up kick pulls 
 
 ## Slow tail after start-up
 
-With the replica feedback in place, VREF and the replica leave start-up a few mV apart, and the 44 µs network then took some 200 µs to remove the difference, so the 1 % start-up time at ss_cold after a 1 µs ramp was 46 µs to 61 µs (`signoff sim signoff/kusmo.toml startup_fast`). A switch now ties FB to VREF while the start-up timer runs, so the loop starts as a plain follower and the network takes over once VREF has settled.
+With the replica feedback in place, VREF and the replica leave start-up a few mV apart, and the 44 µs network of that version then took some 200 µs to remove the difference, so the 1 % start-up time at ss_cold after a 1 µs ramp was 46 µs to 61 µs (`signoff sim signoff/kusmo.toml startup_fast`). A switch now ties FB to VREF while the start-up timer runs, so the loop starts as a plain follower and the network takes over once VREF has settled.
 
 ## Follower drain overlap and the buffer's rejection
 
@@ -183,3 +183,15 @@ The ADA's PMOS output stage took its gate from OUTA, and its Miller capacitor ti
 - The cascode gates took the extractor's top node, which carries about −23 dB of supply ripple at 1 MHz, into OAC. They now take it through a 60 µm resistor and one MIM unit. A capacitor from OUTA to VDD, tried as well, lowered the rejection at 1 MHz from 32 dB to 23 dB and was not kept.
 
 The core bench reads the ADA's output leg from a replica device, which must be of the same type as the output devices, or that leg reads almost nothing.
+
+## Kick judged against the end of its record
+
+The kick bench first measured the 0.1 % band about VREF's value at the end of its 12 µs record. With the buffer's feedback network at 44 µs that value was itself 0.31 mV to 0.55 mV above VREF's level before the kick, because the dip's area, 15 mV·µs to 25 mV·µs, drags FB down through the network and the loop returns it to VREF (clean-clone CI run at commit 275dd21, whose kick times of 1.13 µs to 1.56 µs were taken that way). A converter calibrated to the idle level would have seen VREF outside 0.1 % at ff_hot for tens of microseconds. The bench now takes the band about the level before the kick and prints the shift, and the network is 8 MΩ into 11 pF (88 µs), which halves the shift.
+
+## Model error from the buffer's input level
+
+With the follower buffer the model missed the transistors by 0.77 mV to 1.31 mV, largest at level 0 and slope 15 at 125 °C (`signoff run signoff/kusmo.toml` at commit 8dee65e). The buffer's offset changed with its input level by −10 mV a volt at tt and −20 mV a volt at ff_hot, because the input pair's drains sit at different voltages, one at the mirror's diode and one at the follower's gate, which follows VREF, and the 0.5 µm pair's drain-induced barrier lowering turns that difference into offset. The model took the offset at one level only. A longer pair halved the effect but left the tail source without headroom at ss_cold, so the model now carries the offset's change with V_L, fitted from a second buffer sweep 50 mV lower, and misses by 0.11 mV to 0.33 mV.
+
+## Power-up peak from V_C's overshoot
+
+V_C overshoots by up to 0.43 V during the supply ramp at ss_cold_lowrc, and with 11 pF in the filter the bypassed filter passed enough of it that VREF peaked at 0.5505 V after a 10 µs ramp, over the 0.55 V allowed (`signoff sim signoff/kusmo.toml startup`). The filter capacitor is now nine MIM units, 16 pF, and VREF peaks at 0.522 V (10 µs ramp) and 0.530 V (1 µs ramp) there. V_C's overshoot itself is not removed.
