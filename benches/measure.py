@@ -111,6 +111,16 @@ def double_injection(voltage_ratio, current_ratio):
     return [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(voltage_ratio, current_ratio)]
 
 
+def injected_loop(folder, name, label):
+    """Frequencies and loop gain from the injection files NAME_tv_LABEL and NAME_ti_LABEL."""
+    tv_columns = read_columns(os.path.join(folder, f"{name}_tv_{label}"), 3)
+    ti_columns = read_columns(os.path.join(folder, f"{name}_ti_{label}"), 3)
+    if tv_columns[0] != ti_columns[0]:
+        raise MeasureError("the two injections were swept over different frequencies")
+    return tv_columns[0], double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],
+                                           [complex(a, b) for a, b in zip(ti_columns[1], ti_columns[2])])
+
+
 def rejection_db(freqs, response, at):
     """Supply rejection, -20 log10 |response| at frequency `at`, log-interpolated."""
     for index in range(1, len(freqs)):
@@ -355,13 +365,7 @@ def main(argv):
         # the voltage and current injection ratios at each load
         margins = {}
         for load in argv[3:]:
-            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{load}"), 3)
-            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{load}"), 3)
-            if tv_columns[0] != ti_columns[0]:
-                raise MeasureError("the two injections were swept over different frequencies")
-            loop = double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],
-                                    [complex(a, b) for a, b in zip(ti_columns[1], ti_columns[2])])
-            margin, crossing = phase_margin(tv_columns[0], loop)
+            margin, crossing = phase_margin(*injected_loop(folder, argv[2], load))
             print(f"pm_deg_{load} = {margin:.2f}")
             print(f"ugf_khz_{load} = {crossing / 1e3:.3f}")
             margins[load] = margin
@@ -444,13 +448,7 @@ def main(argv):
         # argv: double NAME CODE [CODE ...]; files NAME_tv_CODE.dat and NAME_ti_CODE.dat
         margins = []
         for code in argv[3:]:
-            tv_columns = read_columns(os.path.join(folder, f"{argv[2]}_tv_{code}"), 3)
-            ti_columns = read_columns(os.path.join(folder, f"{argv[2]}_ti_{code}"), 3)
-            if tv_columns[0] != ti_columns[0]:
-                raise MeasureError("the two injections were swept over different frequencies")
-            loop = double_injection([complex(a, b) for a, b in zip(tv_columns[1], tv_columns[2])],
-                                    [complex(a, b) for a, b in zip(ti_columns[1], ti_columns[2])])
-            margin, crossing = phase_margin(tv_columns[0], loop)
+            margin, crossing = phase_margin(*injected_loop(folder, argv[2], code))
             print(f"pm_deg_code{code} = {margin:.2f}")
             print(f"ugf_khz_code{code} = {crossing / 1e3:.3f}")
             margins.append(margin)
