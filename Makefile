@@ -68,7 +68,7 @@ drift:
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:
-	signoff sim benches/crossings.toml startup psrr buf_pm buf_offset ada_pm trim core sq openpins \
+	signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step buf_offset ada_pm trim core sq openpins \
 	  --corner ff_hot_low,ff_hot_highrc,ss_hot_low --samples 0
 
 # supply step and output noise for the datasheet, outside the sign-off

@@ -143,7 +143,7 @@ let leg16 = 1 * abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id])
 let leg18 = 12 * abs(@m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id])
 let leg19 = 12 * abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id])
-let leg20 = 12 * abs(@m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg20 = 15 * abs(@m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg21 = 6 * abs(@m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id])
 * the level string takes what the ADA output and the slope string bring to VC beyond its sink
 let leg_level = 3 * abs(i(eo)) - 2 * abs(i(ek)) + abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
