@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. The first cut as built was then reviewed with cases that the project had not run (DR10 to DR19), and the revised plan once more (DR20 to DR24). A third review ran the reference as a converter sees it (charge kicks, loads other than 10 pF, supply edges, power-up peaks) and gave DR25 to DR30, which this version covers, with figures from the clean-clone CI run at commit ccb5c58. DR31 to DR36 of the same review concern the mismatch, the resistor corner and a power-down mode and are not built yet. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. The first cut as built was then reviewed with cases that the project had not run (DR10 to DR19), and the revised plan once more (DR20 to DR24). A third review ran the reference as a converter sees it (charge kicks, loads other than 10 pF, supply edges, power-up peaks) and gave DR25 to DR30, which this version covers, with figures from the clean-clone CI run at commit 931758d. DR31 to DR36 of the same review concern the mismatch, the resistor corner and a power-down mode and are not built yet. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +155,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR25
      - A discharged 10 pF meeting VREF through 100 Ω dropped VREF 244 mV, and the class-A pull-up of 2·I_P took 13.6 µs (tt) to 21 µs (ss_cold) to bring it back within 0.1 %.
      - Converter unusable above a few kS/s
-     - VREF is driven by an NMOS source follower, drain on VDD and gate on the first stage's output, with a sink of four mirror units on the pair's diode side, so the output sources and sinks far more than its quiescent current. The loop senses VREF through 8 MΩ below about 1.8 kHz and a replica follower through 11 pF above it, so the kick never winds up the loop and the follower alone recovers it. The dip is 174 mV to 191 mV, and VREF is back within 0.1 % of its level before the kick after 1.06 µs to 1.47 µs, 0.17 mV to 0.32 mV above that level.
+     - VREF is driven by an NMOS source follower, drain on VDD and gate on the first stage's output, with a sink of five mirror units on the pair's diode side, so the output sources and sinks far more than its quiescent current. The loop senses VREF through 8 MΩ below about 1.8 kHz and a replica follower through 11 pF above it, so the kick never winds up the loop and the follower alone recovers it. The dip is 168 mV to 186 mV, and VREF is back within 0.1 % of its level before the kick after 0.86 µs to 1.19 µs, 0.14 mV to 0.26 mV above that level.
      - Own row ``kick_settle`` at every corner, with the dip and the time to 122 µV printed.
    * - DR26
      - The buffer's margin was 43° into 1 pF and 32° to 42° into 100 pF, and its bench fed it from 50 kΩ instead of the level tap.
      - Ringing in use
-     - The loop's fast path runs through the replica, whose load is fixed, so the margin no longer depends on the load on VREF. Both buffer benches feed the buffer from level tap 32 through the filter and break the loop between FB and INN with voltage and current injection. The margin is 95.8° to 99.6° from 1 pF to 20 pF at every corner.
+     - The loop's fast path runs through the replica, whose load is fixed, so the margin no longer depends on the load on VREF. Both buffer benches feed the buffer from level tap 32 through the filter and break the loop between FB and INN with voltage and current injection. The margin is 95.3° to 99.1° from 1 pF to 20 pF at every corner.
      - Locked row ``buffer_pm`` with the real source, and own row ``buffer_pm_load`` (least of 1 pF, 10 pF and 20 pF) at every corner.
    * - DR27
      - A 0.36 V supply step in 1 µs railed the ADA's first stage through its Miller capacitor, swung V_C by +572 mV and −759 mV and VREF by +144 mV, and the rejection fell to 11 dB near 400 kHz.
      - Supply edges reach the converter
-     - The ADA's compensation capacitor returns from V_C to the source of its OUTA-side drain cascode, the output devices are low-threshold ones, and the cascode gates take the extractor's top node through an RC filter. The level tap's filter and the buffer's 11 pF at NB take the rest. The step moves VREF 1.5 mV to 1.9 mV, and the least rejection from 10 Hz to 1 MHz is 41.8 dB.
+     - The ADA's compensation capacitor returns from V_C to the source of its OUTA-side drain cascode, the output devices are low-threshold ones, and the cascode gates take the extractor's top node through an RC filter. The level tap's filter and the buffer's 11 pF at NB take the rest. The step moves VREF 1.5 mV to 2.0 mV, and the least rejection from 10 Hz to 1 MHz is 40.2 dB.
      - Own rows ``step_rise_peak`` and ``step_fall_peak`` (at most 25 mV) and ``psrr_band`` (at least 30 dB at 1.62 V and 1.98 V) at every corner.
    * - DR28
      - At power-up the kick held VBP near 0 V, the buffer's pull-up ran at ten times its current, VL floated and the ADA railed, so VREF peaked at 0.84 V to 1.35 V.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR29
      - A class-AB PMOS pull-up driven from a VSS-referred first stage puts the whole supply ripple across its V_SG above crossover.
      - Loses the supply rejection
-     - The pull-up is an NMOS follower whose drain is on VDD and whose gate node NB is referred to VSS through the mirror and an 11 pF capacitor to VSS. No compensation capacitor returns to VDD. The follower's drain overlap is the remaining path, about 41 dB down at 1 MHz.
+     - The pull-up is an NMOS follower whose drain is on VDD and whose gate node NB is referred to VSS through the mirror and an 11 pF capacitor to VSS. No compensation capacitor returns to VDD. The follower's drain overlap is the remaining path, about 40 dB down at 1 MHz.
      - The rows of DR25 and DR27.
    * - DR30
      - A single filter time constant cannot give 60 µV rms of noise and the 50 µs start-up.

@@ -1,6 +1,6 @@
 # KUSMO 0.5 V trimmed voltage reference
 
-KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 28.4 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 12.4 to 26.2 ppm/°C at the process corners. A discharged 10 pF meeting VREF is recovered to within 0.1 % of its level before the kick in at most 1.5 µs.
+KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 28.8 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 12.4 to 26.2 ppm/°C at the process corners. A discharged 10 pF meeting VREF is recovered to within 0.1 % of its level before the kick in at most 1.2 µs.
 
 The output is set by a threshold-voltage extractor and a weak-inversion device, which together cancel most of the temperature drift, and an asymmetric amplifier adds a PTAT-squared term against the remaining curvature. The slope code sets the amplifier's feedback tap and with it the PTAT term. The level code selects a tap of a resistor string below the amplifier's output V_C. A low-pass filter between the tap and the buffer keeps the core's noise and supply feed-through from VREF, and a unity-gain buffer drives VREF from the filtered tap. The buffer's output device is an NMOS source follower, which sources many times its quiescent current when a converter draws charge, and its loop senses VREF slowly through a resistor and fast through a replica follower, so that a charge kick never reaches the loop.
 
@@ -31,46 +31,46 @@ Every figure below was simulated with 10 pF on VREF, unless the row names anothe
 
 Every figure is a simulation in ngspice with the SKY130 models. "Extracted" means that the core (extractor, weak-inversion device, resistors R_K and R_K' and the asymmetric amplifier) was simulated from its drawn layout with capacitance extracted, and every other block from its schematic with estimated wire loads. The corners are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C), ff_hot (fast, 1.98 V, 125 °C) and ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C). Min and max are taken over these corners, and where a mismatch run is named, over its samples as well. The runs are:
 
-- **CI**: `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit ccb5c58, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
+- **CI**: `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit 931758d, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
 - **model**: the model's own equations with the defaults of `model/kusmo.va`, the typical fit of `signoff sim signoff/kusmo.toml model` at commit 36dd0e1, whose circuit is that of the CI run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, kind |
 |---|---|---|---|---|---|---|
 | Output voltage after trim | 27 °C, nominal part of each corner | 0.49955 | 0.49955 | 0.49983 | V | CI, extracted |
-| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.058 (sigma) | 0.097 | % | CI, extracted |
-| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.140 | % | CI, extracted |
+| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.058 (sigma) | 0.096 | % | CI, extracted |
+| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.142 | % | CI, extracted |
 | TC after trim, box method | −40 °C to 125 °C, nominal part | 12.4 | 25.7 | 26.2 | ppm/°C | CI, extracted |
 | Output before trim | level 32, slope 8, 27 °C at tt, each corner's own temperature elsewhere | 0.4744 | 0.4967 | 0.5219 | V | CI, extracted |
 | Output before trim, mismatch | 30 samples at tt, 27 °C | −2.64 | −0.50 (mean), 1.13 (sigma) | +2.24 | % | CI, extracted |
 | Level step | tap ratio a code | | 0.200 | | % | model |
 | Level range | codes 0 to 63, against code 32 | −6.4 | | +6.2 | % | model |
 | Supply change, trimmed part | 1.62 V to 1.98 V at 27 °C | 0.094 | 0.113 | 0.138 | % | CI, extracted |
-| PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 44.6 | 62.2 | 74.0 | dB | CI, extracted |
-| PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 1 MHz | 41.8 | 42.8 | 43.7 | dB | CI, extracted |
-| Supply step response, peak | 1.62 V to 1.98 V and back, 1 µs edges | 1.47 | 1.80 | 1.86 | mV | CI, extracted |
-| Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.4 | 20.3 | µs | CI, extracted |
-| Supply current | settled after power-up | 22.6 | 28.4 | 38.1 | µA | CI, extracted |
+| PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 44.6 | 62.1 | 73.9 | dB | CI, extracted |
+| PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 1 MHz | 40.2 | 41.2 | 42.2 | dB | CI, extracted |
+| Supply step response, peak | 1.62 V to 1.98 V and back, 1 µs edges | 1.49 | 1.96 | 2.03 | mV | CI, extracted |
+| Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.3 | 20.2 | µs | CI, extracted |
+| Supply current | settled after power-up | 22.9 | 28.8 | 38.7 | µA | CI, extracted |
 | Start-up, within 1 % | after a 10 µs ramp ends | 16.0 | 23.1 | 30.7 | µs | CI, extracted |
-| Start-up, within 1 % | after a 1 µs ramp ends | 19.0 | 29.7 | 29.7 | µs | CI, extracted |
+| Start-up, within 1 % | after a 1 µs ramp ends | 19.1 | 29.7 | 29.7 | µs | CI, extracted |
 | Highest VREF at power-up | 10 µs ramp | 0.474 | 0.497 | 0.522 | V | CI, extracted |
 | Highest VREF at power-up | 1 µs ramp | 0.474 | 0.497 | 0.530 | V | CI, extracted |
-| Charge kick, dip | discharged 10 pF through 100 Ω, 10 pF load | 173.9 | 187.2 | 190.6 | mV | CI, extracted |
-| Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 1.06 | 1.43 | 1.47 | µs | CI, extracted |
-| Charge kick, within 122 µV | of VREF 10 µs after the switch closes | 1.50 | 2.01 | 2.11 | µs | CI, extracted |
-| Charge kick, shift | VREF 10 µs after the switch closes, against the level before | 0.17 | 0.23 | 0.32 | mV | CI, extracted |
-| Buffer phase margin | 1 pF, 10 pF and 20 pF | 95.8 | 99.5 | 99.6 | ° | CI, extracted |
+| Charge kick, dip | discharged 10 pF through 100 Ω, 10 pF load | 167.9 | 182.0 | 186.0 | mV | CI, extracted |
+| Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 0.86 | 1.16 | 1.19 | µs | CI, extracted |
+| Charge kick, within 122 µV | of VREF 10 µs after the switch closes | 1.19 | 1.59 | 1.67 | µs | CI, extracted |
+| Charge kick, shift | VREF 10 µs after the switch closes, against the level before | 0.14 | 0.19 | 0.26 | mV | CI, extracted |
+| Buffer phase margin | 1 pF, 10 pF and 20 pF | 95.3 | 99.0 | 99.1 | ° | CI, extracted |
 | Core amplifier phase margin | least of slope codes 0, 8 and 15 | 80.1 | 83.6 | 86.7 | ° | CI, extracted |
 | Core amplifier phase margin, mismatch | 12 samples at ss_cold_lowrc | 79.5 | | | ° | CI, extracted |
 | Buffer offset, mismatch | 30 samples at tt | | 0.548 (sigma) | | mV | CI, extracted |
 | Output noise | 0.1 Hz to 10 Hz, .noise estimate, tt | | 33.5 | | µV rms | CI, extracted |
 | Output noise | 10 Hz to 1 MHz, .noise estimate, tt | | 64.5 | | µV rms | CI, extracted |
 | Output noise density | 1 kHz, .noise estimate, tt | | 583 | | nV/√Hz | CI, extracted |
-| Output change, every code pin open | against the nominal codes driven | | | 2.4e-4 | % | CI, extracted |
+| Output change, every code pin open | against the nominal codes driven | | | 1.9e-4 | % | CI, extracted |
 | Model against transistors | −40 °C to 125 °C, five code pairs | 0.106 | 0.193 | 0.326 | mV | CI, extracted |
 
 Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
 
-The supply current is that of the whole reference at the corner's supply after power-up. It keeps 1.6 µA (5.5 %) of the 30 µA limit at typical. A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 38.1 µA, because the PTAT bias currents grow with temperature.
+The supply current is that of the whole reference at the corner's supply after power-up. It keeps 1.2 µA (4.1 %) of the 30 µA limit at typical. A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 38.7 µA, because the PTAT bias currents grow with temperature.
 
 ## Trim
 
@@ -85,7 +85,7 @@ You trim a part at two temperatures, 125 °C and 27 °C, with six readings of VR
 
 Round halves away from zero. `trim/procedure.py` holds the same procedure (`run_trim`), and the sign-off runs it on every simulated part through `benches/trim_bench.py`.
 
-The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners alone need codes from 11 (ss_cold_lowrc) to 54 (ff_hot), and mismatch spreads the untrimmed output with a sigma of about 1.1 % (6 codes), so a part at the slow and cold or the fast and hot edge of the process can run out of level code. In the CI run, 2 of the 36 mismatch samples at the extreme corners clamped (ff_hot sample 9 at 63 and ss_cold_lowrc sample 11 at 0), and both still trimmed to within 0.3 % (0.046 % and 0.140 %). Every one of the 30 samples at tt trimmed to within 0.097 %.
+The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners alone need codes from 11 (ss_cold_lowrc) to 54 (ff_hot), and mismatch spreads the untrimmed output with a sigma of about 1.1 % (6 codes), so a part at the slow and cold or the fast and hot edge of the process can run out of level code. In the CI run, 2 of the 36 mismatch samples at the extreme corners clamped (ff_hot sample 9 at 63 and ss_cold_lowrc sample 11 at 0), and both still trimmed to within 0.3 % (0.046 % and 0.142 %). Every one of the 30 samples at tt trimmed to within 0.096 %.
 
 ## Behavioural model
 
@@ -114,9 +114,9 @@ The figures come from the CI run, with the core extracted. The bench took about 
 
 ## Using VREF with a converter
 
-A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 174 mV to 191 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 1.06 µs to 1.47 µs at the four corners (CI). A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for any load from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
+A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 168 mV to 186 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 0.86 µs to 1.19 µs at the four corners (CI), and in 1.45 µs to 1.55 µs at the fast and the slow hot crossings with the lowest supply or high resistance (`make crossings`, kick bench alone, at commit 931758d). A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for loads from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
 
-The loop senses VREF itself through an 88 µs network, so each kick leaves VREF a little above its level before the kick, by the dip's area over 88 µs. That shift is 0.17 mV to 0.32 mV after a 10 pF kick, and it decays with the same time constant. VREF is within 122 µV of its value 10 µs after the kick in 1.50 µs to 2.11 µs, and within 122 µV of its level before the kick only once the shift has decayed. Under continuous conversion the loop holds the average of VREF, so VREF between kicks settles above its idle level by about the dip's area times the conversion rate. The shift grows with the rate and the charge a conversion draws, and it is constant at a constant rate, so a converter that calibrates its reference at its own conversion rate does not see it. No kick train was simulated in the sign-off.
+The loop senses VREF itself through an 88 µs network, so each kick leaves VREF a little above its level before the kick, by the dip's area over 88 µs. That shift is 0.14 mV to 0.26 mV after a 10 pF kick, and it decays with the same time constant. VREF is within 122 µV of its value 10 µs after the kick in 1.19 µs to 1.67 µs, and within 122 µV of its level before the kick only once the shift has decayed. Under continuous conversion the loop holds the average of VREF, so VREF between kicks settles above its idle level by about the dip's area times the conversion rate. The shift grows with the rate and the charge a conversion draws, and it is constant at a constant rate, so a converter that calibrates its reference at its own conversion rate does not see it. No kick train was simulated in the sign-off.
 
 You need a reservoir capacitor on VREF when a bit trial must settle faster than the buffer recovers, or when the shift with the conversion rate matters to you. A capacitor C_R on VREF holds the dip of a trial that draws the charge Q near Q/C_R, so half an LSB of a 12-bit converter (61 µV) for a 5 pC trial needs about 82 nF. The buffer recharges it between trials with the follower's time constant, about C_R times 35 mV over 2 µA. No load above 20 pF was simulated on this version, and the buffer's margin with such a capacitor was not checked.
 
@@ -140,7 +140,7 @@ Buffer phase margin against the load on VREF, with the buffer fed from level tap
 
 ![Buffer margin against load](buffer_margin.png)
 
-Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes. The rejection is 44.6 dB to 89 dB at low frequency and falls to its least, 41.8 dB to 43.7 dB, near 1 MHz:
+Supply rejection from 10 Hz to 1 MHz at both ends of the supply range, nominal codes. The rejection is 44.6 dB to 89 dB at low frequency and falls to its least, 40.2 dB to 42.2 dB, near 1 MHz:
 
 ![Supply rejection](psrr.png)
 
@@ -162,7 +162,7 @@ Model error against the transistors, the largest of the five code pairs at each 
 
 ## Supply disturbances
 
-A 0.36 V supply step with a 1 µs edge moves VREF by at most 1.9 mV, and VREF is back within 0.1 % 6.2 µs to 20.3 µs after the edge ends (CI). The core amplifier's output stage follows VDD through its gate capacitance, the filter between the level tap and the buffer takes most of what remains on V_C, and the buffer's follower sees the supply only through its drain. The least rejection, 41.8 dB near 1 MHz, comes from the follower's drain overlap into its gate node.
+A 0.36 V supply step with a 1 µs edge moves VREF by at most 2.0 mV, and VREF is back within 0.1 % 6.2 µs to 20.2 µs after the edge ends (CI). The core amplifier's output stage follows VDD through its gate capacitance, the filter between the level tap and the buffer takes most of what remains on V_C, and the buffer's follower sees the supply only through its drain. The least rejection, 40.2 dB near 1 MHz, comes from the follower's drain overlap into its gate node.
 
 ## Layout
 
@@ -173,7 +173,7 @@ The core is drawn, 131.7 µm × 568.5 µm (74,882 µm² by the sign-off's figure
 ## Limitations
 
 - The level range does not hold four sigma of mismatch at the extreme corners, so some slow-cold and fast-hot parts clamp their level code (see Trim). The untrimmed output's mismatch sigma is about 1.1 %, against the 0.6 % that the range needs.
-- After a charge kick VREF stays up to 0.32 mV above its idle level and returns with an 88 µs time constant, and under continuous conversion it sits above its idle level by an amount that grows with the conversion rate (see Using VREF with a converter).
+- After a charge kick VREF stays up to 0.26 mV above its idle level and returns with an 88 µs time constant, and under continuous conversion it sits above its idle level by an amount that grows with the conversion rate (see Using VREF with a converter).
 - The output noise from 10 Hz to 1 MHz is 64.5 µV rms at tt, above the 60 µV rms aimed at. The larger devices of the mismatch work are expected to lower it.
 - The trimmed output moves up to 0.138 % over the supply range at 27 °C (ss_cold_lowrc), close to the 0.15 % allowed. The supply change at −40 °C and 125 °C was not read on this version.
 - Only the core is drawn. The figures take every other block from its schematic with estimated wire loads.

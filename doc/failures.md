@@ -152,7 +152,7 @@ Run on three mismatch samples at tt (a scratch row with `samples = 3`, `--seed 7
 
 ## Buffer wound up on a charge kick
 
-A discharged 10 pF meeting VREF through 100 Ω takes 5 pC, and charge sharing drops VREF by about 180 mV whatever the buffer does. The first class-AB buffer, with an NMOS follower as its pull-up behind two gain stages, brought VREF back in 0.4 µs but then overshot by 10 mV to 16 mV and needed 2.3 µs to 4.3 µs to come within 0.1 % (buffer-alone decks at every corner). A single gain stage driving the follower directly, with more follower current, reached 1.3 µs to 2.1 µs. The cause is the loop's integrator. The error that the dip leaves, about 8 mV·µs to 17 mV·µs, winds up the dominant-pole node, and an integrating loop must return the same area as overshoot before it settles, so the overshoot's size and decay are set by the loop's bandwidth, which the follower's pole at 20 pF holds near 300 kHz at 2 µA to 4 µA. The loop now senses VREF through a 4 MΩ and 11 pF network (8 MΩ since, see below) and takes its fast feedback from a replica follower, half of the output follower, whose small fixed load the kick never reaches. The output follower alone recovers the kick, in 0.8 µs to 1.0 µs, and the loop's margin no longer depends on the load.
+A discharged 10 pF meeting VREF through 100 Ω takes 5 pC, and charge sharing drops VREF by about 180 mV whatever the buffer does. The first class-AB buffer, with an NMOS follower as its pull-up behind two gain stages, brought VREF back in 0.4 µs but then overshot by 10 mV to 16 mV and needed 2.3 µs to 4.3 µs to come within 0.1 % (buffer-alone decks at every corner). A single gain stage driving the follower directly, with more follower current, reached 1.3 µs to 2.1 µs. The cause is the loop's integrator. The error that the dip leaves, about 8 mV·µs to 17 mV·µs, winds up the dominant-pole node, and an integrating loop must return the same area as overshoot before it settles, so the overshoot's size and decay are set by the loop's bandwidth, which the follower's pole at 20 pF holds near 300 kHz at 2 µA to 4 µA. The loop now senses VREF through a 4 MΩ and 11 pF network (8 MΩ since, see below) and takes its fast feedback from a replica follower, two fifths of the output follower, whose small fixed load the kick never reaches. The output follower alone recovers the kick, in 0.8 µs to 1.0 µs, and the loop's margin no longer depends on the load.
 
 ## Net name shared by two loops
 
@@ -195,3 +195,7 @@ With the follower buffer the model missed the transistors by 0.77 mV to 1.31 mV,
 ## Power-up peak from V_C's overshoot
 
 V_C overshoots by up to 0.43 V during the supply ramp at ss_cold_lowrc, and with 11 pF in the filter the bypassed filter passed enough of it that VREF peaked at 0.5505 V after a 10 µs ramp, over the 0.55 V allowed (`signoff sim signoff/kusmo.toml startup`). The filter capacitor is now nine MIM units, 16 pF, and VREF peaks at 0.522 V (10 µs ramp) and 0.530 V (1 µs ramp) there. V_C's overshoot itself is not removed.
+
+## Kick recovery at the fast, high-resistance crossing
+
+With four sink units the follower carried twice the tail's half, and the kick recovered within 0.1 % in 1.06 µs to 1.47 µs at the sign-off's corners but 1.91 µs at ff_hot_highrc (`signoff sim benches/crossings.toml kick`), where the high sheet resistance lowers I_P and with it the follower's current. The sink is now five units and the follower fifteen, and the same crossing recovers in 1.55 µs, for 0.4 µA more supply current at typical.
