@@ -114,7 +114,7 @@ The figures come from the CI run, with the core extracted. The bench took about 
 
 ## Using VREF with a converter
 
-A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 168 mV to 186 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 0.86 µs to 1.19 µs at the four corners (CI), and in 1.45 µs to 1.55 µs at the crossings ss_hot_low and ff_hot_highrc, 125 °C with high resistance (`signoff sim benches/crossings.toml kick --corner ff_hot_highrc,ss_hot_low` on the circuit of commit 931758d). A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for loads from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
+A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 168 mV to 186 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 0.86 µs to 1.19 µs at the four corners (CI), and in 1.14 µs to 1.55 µs at the three crossings of `make crossings` (the converter benches alone, `signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step --corner ff_hot_low,ff_hot_highrc,ss_hot_low` at commit d5263f5, whose circuit is that of the CI run), where every converter row of the sign-off holds as well. A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for loads from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
 
 The loop senses VREF itself through an 88 µs network, so each kick leaves VREF a little above its level before the kick, by the dip's area over 88 µs. That shift is 0.14 mV to 0.26 mV after a 10 pF kick, and it decays with the same time constant. VREF is within 122 µV of its value 10 µs after the kick in 1.19 µs to 1.67 µs, and within 122 µV of its level before the kick only once the shift has decayed. Under continuous conversion the loop holds the average of VREF, so VREF between kicks settles above its idle level by about the dip's area times the conversion rate. The shift grows with the rate and the charge a conversion draws, and it is constant at a constant rate, so a converter that calibrates its reference at its own conversion rate does not see it. No kick train was simulated in the sign-off.
 

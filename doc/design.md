@@ -33,7 +33,9 @@ The picture is made by `make layout-plot` (`doc/layout_plot.py`, KLayout).
 
 ## Runs outside the sign-off
 
-These runs were made on earlier versions and were not repeated on this one, whose buffer, filter and core amplifier differ. They are kept for what they showed about the core and the trim.
+The converter benches (start-up at both ramps, supply rejection, buffer margins, kick and supply step) were run on this version at the three crossings below (`signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step --corner ff_hot_low,ff_hot_highrc,ss_hot_low` at commit d5263f5). Every row of the sign-off that they feed holds there: the kick recovers within 0.1 % in 1.14 µs to 1.55 µs (the longest at ff_hot_highrc), the buffer's margin is at least 98.3°, the least rejection from 10 Hz to 1 MHz is 40.2 dB, the supply step moves VREF at most 2.0 mV, the start-up takes at most 35.7 µs (ss_hot_low, 1 µs ramp) and VREF peaks at 0.517 V.
+
+The other runs below were made on earlier versions and were not repeated on this one, whose buffer, filter and core amplifier differ. They are kept for what they showed about the core and the trim.
 
 `make crossings` at commit 322a27a ran every bench once at three more crossings, with the core extracted: fast transistors at 125 °C with the lowest supply (ff_hot_low), fast transistors at 125 °C and 1.98 V with high resistance and capacitance (ff_hot_highrc), and slow transistors at 125 °C with the lowest supply and high resistance and capacitance (ss_hot_low). Every limit of the sign-off held there, except the specification's own corners for the supply current (bounded at typical only) and the curvature row (judged at typical only). At ff_hot_highrc the trim chose level code 59, which leaves 4 codes for mismatch.
 
