@@ -10,8 +10,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Groups of devices, by subcircuit and instance name. A group's mismatch is
-# taken out by a huge `mult` on its instances, which the kit's models use only
-# to scale the mismatch draw.
+# taken out by a huge `mult` on its kit devices, which the kit's models use
+# only to scale the mismatch draw. A stack is a subcircuit of its own, so a
+# group names the stack's subcircuit to reach the devices inside it.
 GROUPS = {
     "ptat": [("kusmo_ptat", r"x.*")],
     "ptat_mirror": [("kusmo_ptat", r"xmp[12]")],
@@ -35,11 +36,18 @@ class ShareError(RuntimeError):
     """A run failed or printed no reading."""
 
 
-def without_mismatch(netlist, rules):
-    """Return `netlist` with `mult` added on the instances that `rules` select.
+def model_of(fields):
+    """The model or subcircuit that an instance line names."""
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[-1].lower() if names else ""
 
-    `rules` is a list of (subcircuit, instance pattern). Raises ShareError when
-    a rule selects nothing, because a misspelt group would read as no share.
+
+def without_mismatch(netlist, rules):
+    """Return `netlist` with `mult` added on the kit devices that `rules` select.
+
+    `rules` is a list of (subcircuit, instance pattern). Instances of the
+    project's own subcircuits are left alone. Raises ShareError when a rule
+    selects no kit device, because a misspelt group would read as no share.
     """
     lines = netlist.splitlines()
     counts = [0] * len(rules)
@@ -54,6 +62,8 @@ def without_mismatch(netlist, rules):
             continue
         if keyword == ".ends":
             current = None
+            continue
+        if not model_of(fields).startswith("sky130_fd_pr__"):
             continue
         for number, (cell, pattern) in enumerate(rules):
             if current == cell and re.fullmatch(pattern, keyword):

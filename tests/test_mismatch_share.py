@@ -16,6 +16,9 @@ xr1 VDD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 .subckt kusmo_b VDD VSS
 xm1 VDD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends kusmo_b
+.subckt kusmo_c VDD VSS
+xm2 VDD VSS VSS kusmo_c_stack
+.ends kusmo_c
 """
 
 
@@ -45,3 +48,10 @@ def test_parse_reading_known_value():
 def test_parse_reading_refuses_missing_doubled_or_garbled(log):
     with pytest.raises(mismatch_share.ShareError):
         mismatch_share.parse_reading(log, "room_v")
+
+
+def test_without_mismatch_leaves_project_subcircuits_alone():
+    text = mismatch_share.without_mismatch(NETLIST, [("kusmo_a", r"x.*"), ("kusmo_b", r"x.*")])
+    assert "xm2 VDD VSS VSS kusmo_c_stack\n" in text
+    with pytest.raises(mismatch_share.ShareError):
+        mismatch_share.without_mismatch(NETLIST, [("kusmo_c", r"x.*")])
