@@ -10,7 +10,7 @@ RUN_LABEL ?=
 SIMFLAGS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff model layout layout-plot characterise crossings mismatch power drift curves level plots clean
+.PHONY: sim test unit signoff model layout layout-plot characterise crossings mismatch power drift curves level core-replica core-views plots clean
 
 # typical corner: power-up and trim of the whole reference
 sim: layout model
@@ -75,6 +75,15 @@ crossings:
 # (give SIMFLAGS="-j 2" on a shared machine)
 curves:
 	signoff sim benches/curves.toml supply_step noise --out $(CURVES) $(SIMFLAGS)
+
+# core bench at typical on the schematic and on the extracted core
+core-views: layout
+	signoff sim $(CONFIG) core --corner tt --schematic --out build/core-views/schematic
+	signoff sim $(CONFIG) core --corner tt --out build/core-views/extracted
+
+# replica of the core's leaves for the core bench, typed out from the schematic
+core-replica:
+	$(PYTHON) benches/gen_core_replica.py
 
 # level string, typed out by its generator
 level:

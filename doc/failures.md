@@ -199,3 +199,7 @@ V_C overshoots by up to 0.43 V during the supply ramp at ss_cold_lowrc, and with
 ## Kick recovery at the fast, high-resistance crossing
 
 With four sink units the follower carried twice the tail's half, and the kick recovered within 0.1 % in 1.06 µs to 1.47 µs at the sign-off's corners but 1.91 µs at ff_hot_highrc (`signoff sim benches/crossings.toml kick`), where the high sheet resistance lowers I_P and with it the follower's current. The sink is now five units and the follower fifteen, and the same crossing recovers in 1.55 µs, for 0.4 µA more supply current at typical.
+
+## Core bench without an operating point on the schematic
+
+The core bench read the core's inner nets by their flattened names in the extracted netlist (`xdut.xcore.xada_da`), which do not exist in the schematic, so with `--schematic` its probes floated and the run gave no operating point. The bench now reads the core only through its ports and the top-level nets, and every inner figure comes from a replica of the core's leaves on the same VBP, VBN and IQ (`benches/core_replica.spice`, typed out from the schematic by `make core-replica`). The replica amplifier follows its own output, so its input stage sits where the core's loop holds it. `make core-views` runs the bench on both views, which gave the same figures at tt (w_vds_v 0.16212 V, box_vref_mv 0.7877, min_branch_range_ua 0.6099).
