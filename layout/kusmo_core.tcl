@@ -258,7 +258,7 @@ proc centroid {rows columns groups dummy} {
 # slots of a group with a dummy at each end, one list a row
 proc matched {kind rows columns groups unit} {
     lassign $unit w l
-    set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set rail [expr {[string match p* $kind] ? "VDD" : "VSS"}]
     set dummy [list dummy $w $l 1 $rail $rail $rail]
     set result {}
     foreach line [centroid $rows $columns $groups $dummy] {
@@ -471,10 +471,10 @@ lappend rows p [concat \
     [stacked mqc $ada_stack 5 2 OUTA IQ QC VDD]]
 
 # ADA mirror load
-foreach line [matched p 1 [expr {2 * $ada_stack ** 2}] [concat \
+foreach line [matched pl 1 [expr {2 * $ada_stack ** 2}] [concat \
         [levels mla $ada_stack $load_unit DA DA LA VDD] \
         [levels mlb $ada_stack $load_unit OUTA DA LB VDD]] $load_unit] {
-    lappend rows p $line
+    lappend rows pl $line
 }
 
 # n mirror of I_w and its return to VE

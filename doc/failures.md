@@ -203,3 +203,7 @@ With four sink units the follower carried twice the tail's half, and the kick re
 ## Core bench without an operating point on the schematic
 
 The core bench read the core's inner nets by their flattened names in the extracted netlist (`xdut.xcore.xada_da`), which do not exist in the schematic, so with `--schematic` its probes floated and the run gave no operating point. The bench now reads the core only through its ports and the top-level nets, and every inner figure comes from a replica of the core's leaves on the same VBP, VBN and IQ (`benches/core_replica.spice`, typed out from the schematic by `make core-replica`). The replica amplifier follows its own output, so its input stage sits where the core's loop holds it. `make core-views` runs the bench on both views, which gave the same figures at tt (w_vds_v 0.16212 V, box_vref_mv 0.7877, min_branch_range_ua 0.6099).
+
+## ADA drain cascode in triode at the slow cold corner
+
+At ss, −40 °C and 1.62 V the ADA's mirror load (regular pfet_01v8 units) sat 1.19 V below VDD, so DA was near 0.43 V and the DA-side cascode, whose gate comes from the extractor's top node, kept 1 mV across it. The FB-side input then took the supply ripple at its drain, and the untrimmed output moved 0.219 % from 1.62 V to 1.98 V at −40 °C and 0.121 % at 27 °C (`signoff sim` of a supply sweep at ss_cold, schematic). The load is now made of pfet_01v8_lvt units, which raise DA by about 0.5 V. The cascode keeps 0.20 V and the FB-side stack 0.44 V there, and the output moves at most 0.056 % over the supply at −40 °C, 27 °C and 125 °C at tt, ss_cold and ss_cold_lowrc.
