@@ -34,19 +34,34 @@ xrada vdd 0 xdut.vbn riq rv1 rfb rfb rtop core_replica_ada
 vmd nd vdd 0
 xcd nd xdut.vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vmq vdd nq 0
-xcq iqc xdut.iq nq vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcq iqc xdut.iq nq vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 rcq iqc 0 10k
 
 * QN branch probe, a copy of the half-I_Q stack into 0.5 V
 vqn eq 0 0.5
 vmqn vdd nqp 0
-xcqpa eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcqpa eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output sink, one unit with its drain held at V_C
-xrk rk xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* output sink, one of its two stacks with the drain held at V_C
+xrk1a rk xdut.vbn rk1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk1b rk xdut.vbn rk1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk1c rk xdut.vbn rk1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk1d rk xdut.vbn rk1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk2a rk1 xdut.vbn rk2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk2b rk1 xdut.vbn rk2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk2c rk1 xdut.vbn rk2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk2d rk1 xdut.vbn rk2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk3a rk2 xdut.vbn rk3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk3b rk2 xdut.vbn rk3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk3c rk2 xdut.vbn rk3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk3d rk2 xdut.vbn rk3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk4a rk3 xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk4b rk3 xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk4c rk3 xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk4d rk3 xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 ek rk 0 xdut.vc 0 1
 
 .control
@@ -56,12 +71,12 @@ set num_threads=1
 save v(rve) v(xrwip.vk) v(xrwip.dc) v(rv1) v(xdut.vc) v(vref)
 save i(vmd) i(vmq) i(vmqn) i(ek)
 save @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrvtx.xmqam.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id] @m.xrvtx.xmaa.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id] @m.xrvtx.xmaaa.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id]
 save @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id] @m.xrwip.xmpvc.msky130_fd_pr__pfet_01v8[id]
 save @m.xrwip.xmpnc.msky130_fd_pr__pfet_01v8[id]
-save @m.xrada.xmac.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrada.xmlac.msky130_fd_pr__pfet_01v8[id]
-save @m.xrada.xmlbc.msky130_fd_pr__pfet_01v8[id] @m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id]
+save @m.xrada.xmac.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id]
 save @m.xrada.xmqdc.msky130_fd_pr__pfet_01v8[id]
 save @r.xdut.xlevel.xru293.rbody[i]
 save @m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id]
@@ -75,7 +90,7 @@ let wvds = v(xrwip.dc) - v(xrwip.vk)
 let i_a = 4 * @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] + 4 * @m.xrvtx.xmqam.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_d = i(vmd)
 let i_q = i(vmq)
-let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8[id]
+let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_w = 2 * @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id]
 let i_qn = i(vmqn)
 let v_c = v(xdut.vc)
@@ -94,7 +109,7 @@ dc temp -40 125 5
 let v1 = v(rv1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
 let i_a = 4 * @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] + 4 * @m.xrvtx.xmqam.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8[id]
+let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_w = 2 * @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id]
 wrdata core_branch.dat i_a i(vmd) i(vmq) i_ada i_w i(vmqn)
 let sink = 2 * abs(i(ek))
@@ -104,13 +119,13 @@ let leg0 = 1 * abs(@m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id])
 let leg1 = 1 * abs(@m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id])
 let leg2 = 1 * abs(@m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id])
 let leg3 = 4 * abs(@m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id])
-let leg4 = 2 * abs(@m.xrvtx.xmaa.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg4 = 4 * abs(@m.xrvtx.xmaaa.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg5 = 4 * abs(@m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id])
 let leg6 = 2 * abs(@m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id])
 let leg7 = 2 * abs(@m.xrwip.xmpvc.msky130_fd_pr__pfet_01v8[id])
 let leg8 = 2 * abs(@m.xrwip.xmpnc.msky130_fd_pr__pfet_01v8[id])
 let leg9 = 2 * abs(@m.xrada.xmac.msky130_fd_pr__nfet_01v8_lvt[id])
-let leg10 = 2 * abs(@m.xrada.xmlbc.msky130_fd_pr__pfet_01v8[id])
+let leg10 = 2 * abs(@m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id])
 let leg11 = 2 * abs(@m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id])
 let leg12 = 2 * abs(@m.xrada.xmqdc.msky130_fd_pr__pfet_01v8[id])
 * the output devices carry the sink, the level string and what the slope string takes from VC

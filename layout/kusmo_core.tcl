@@ -2,9 +2,9 @@
 
 # matched groups, unit size (w l in um) and count
 set extractor_unit {1 8}
-set extractor_b 9
-set extractor_a 2
-set extractor_grid {4 6}
+set extractor_b 18
+set extractor_a 4
+set extractor_grid {8 12}
 set mirror_unit {40 4}
 set mirror_grid {1 12}
 set return_grid {1 8}
@@ -34,6 +34,7 @@ set bias_stack 4
 set mirror_stack 2
 set ada_stack 2
 set tail_count 4
+set sink_count 2
 
 set output build/layout/kusmo_core.gds
 set ports {VDD VSS VBP VBN IQ FB VC}
@@ -466,9 +467,9 @@ lappend rows p [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD]
 
 # half I_Q source, I_Q diode and its copy
 lappend rows p [concat \
-    [stacked qp $bias_stack 5 2 QN IQ SP VDD] \
-    [stacked mqd $ada_stack 10 2 IQ IQ QD VDD] \
-    [stacked mqc $ada_stack 5 2 OUTA IQ QC VDD]]
+    [stacked qp $bias_stack 10 4 QN IQ SP VDD] \
+    [stacked mqd $ada_stack 20 4 IQ IQ QD VDD] \
+    [stacked mqc $ada_stack 10 4 OUTA IQ QC VDD]]
 
 # ADA mirror load
 foreach line [matched pl 1 [expr {2 * $ada_stack ** 2}] [concat \
@@ -501,28 +502,34 @@ foreach line [matched n {*}$pair_grid [concat \
     lappend rows n $line
 }
 
-# ADA tail and output sink
-set tail {}
+# ADA tail and output sink, two stacks a row
+set sinks {}
 for {set index 1} {$index <= $tail_count} {incr index} {
-    lappend tail {*}[stacked mt$index $ada_stack 10 2 TAIL VBN T$index VSS]
+    lappend sinks [stacked mt$index $bias_stack 10 2 TAIL VBN T$index VSS]
 }
-lappend rows n [concat $tail [units mk 2 10 2 VC VBN VSS]]
+for {set index 1} {$index <= $sink_count} {incr index} {
+    lappend sinks [stacked mk$index $bias_stack 10 2 VC VBN K$index VSS]
+}
+foreach {first second} $sinks {
+    lappend rows n [concat $first $second]
+}
 
 # ADA drain cascodes and the a device's cascode
 lappend rows n [list [list mca 10 1 1 DA CG DAC] [list mcb 10 1 1 OUTA CG OAC] [list mak 40 1 1 VDD TOP VA]]
 
-# extractor a and b units
-foreach line [matched n {*}$extractor_grid [list \
-        [list bu $extractor_b [list bu {*}$extractor_unit 1 TOP TOP MID]] \
-        [list bl $extractor_b [list bl {*}$extractor_unit 1 MID MID VSS]] \
-        [list au $extractor_a [list au {*}$extractor_unit 1 VA TOP SF]] \
-        [list al $extractor_a [list al {*}$extractor_unit 1 SF TOP VE]]] $extractor_unit] {
+# extractor a and b units, each b device two levels in series
+foreach line [matched n {*}$extractor_grid [concat [list \
+        [list bua $extractor_b [list bua {*}$extractor_unit 1 TOP TOP BU]] \
+        [list bub $extractor_b [list bub {*}$extractor_unit 1 BU TOP MID]] \
+        [list bla $extractor_b [list bla {*}$extractor_unit 1 MID MID BL]] \
+        [list blb $extractor_b [list blb {*}$extractor_unit 1 BL MID VSS]]] \
+        [levels a $extractor_a $extractor_unit VA TOP SF VE]] $extractor_unit] {
     lappend rows n $line
 }
 
 # half I_Q diode and I_a sinks, a row each
 foreach group [list \
-        [list qn 5 2 QN QN SN] [list na 3 2 VE VBN SA] [list qa 4 2 VE QN SQ]] {
+        [list qn 10 4 QN QN SN] [list na 3 2 VE VBN SA] [list qa 8 4 VE QN SQ]] {
     lassign $group name w l drain gate middle
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }
