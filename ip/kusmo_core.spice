@@ -137,25 +137,28 @@ xmadd SF3 TOP VE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * the length of their diodes, so each ratio holds over temperature.
 
 * half I_Q onto an nfet diode
-* The I_Q units are 10/4, twice the width and length of the first 5/2 units,
-* as are the I_Q diode and its copy in the ADA, so every copy of I_Q has four
-* times the area and keeps its diode's length.
-xmqpa QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpb QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpc QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpd QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpe SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpf SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpg SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqph SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpi SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpj SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpk SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpl SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpm SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpn SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpo SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqpp SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The I_Q units are twice the width and length of the first 5/2 units, as are
+* the I_Q diode and its copy in the ADA, so every copy of I_Q has four times
+* the area and keeps its diode's length. At l=4 a 4x4 copy of the 2x2 diode
+* carries about 7 % less than at l=2, so the I_Q copies are 10.75 and 10.85
+* wide and the QN copy 7.9, which keeps the currents that the curvature was
+* set with.
+xmqpa QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpb QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpc QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpd QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpe SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpf SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpg SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqph SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpi SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpj SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpk SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpl SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpm SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpn SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpo SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xmqpp SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
 xmqna QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnb QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnc QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -190,22 +193,22 @@ xmnam SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.5
 xmnan SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnao SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnap SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
 .ends kusmo_vtx
 
 * kusmo_wip weak-inversion device
@@ -513,10 +516,10 @@ xmqda IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40
 xmqdb IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmqdc QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmqdd QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
+xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
+xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
+xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
 
 * output stage, 2 uA sink plus the level string
 * Low-threshold devices put OUTA about 0.5 V above DA. With regular ones the

@@ -207,3 +207,7 @@ The core bench read the core's inner nets by their flattened names in the extrac
 ## ADA drain cascode in triode at the slow cold corner
 
 At ss, −40 °C and 1.62 V the ADA's mirror load (regular pfet_01v8 units) sat 1.19 V below VDD, so DA was near 0.43 V and the DA-side cascode, whose gate comes from the extractor's top node, kept 1 mV across it. The FB-side input then took the supply ripple at its drain, and the untrimmed output moved 0.219 % from 1.62 V to 1.98 V at −40 °C and 0.121 % at 27 °C (`signoff sim` of a supply sweep at ss_cold, schematic). The load is now made of pfet_01v8_lvt units, which raise DA by about 0.5 V. The cascode keeps 0.20 V and the FB-side stack 0.44 V there, and the output moves at most 0.056 % over the supply at −40 °C, 27 °C and 125 °C at tt, ss_cold and ss_cold_lowrc.
+
+## Untrimmed output 1.6 % high after the larger I_Q copies
+
+With the I_Q units doubled in width and length (5/2 to 10/4), the extractor's b devices as two levels in series and the ADA's tail as 4x4 stacks, the untrimmed output at tt rose from 0.4965 V to 0.5081 V and the trim chose level code 25 (`signoff sim signoff/kusmo.toml trim --corner tt --samples 0 --schematic`). At l=4 a 4x4 copy of the 2x2 I_Q diode carries about 7 % less than at l=2, which took 6.4 mV, and the b stacks' body effect took 4.4 mV. The I_Q copies are now 10.75 and 10.85 wide and the QN copy 7.9, so the copies carry their former currents at tt, and the same run gives 0.5021 V at level code 30 and slope code 8, with a box of 0.743 mV in the core bench.
