@@ -107,10 +107,12 @@ xmblbp BL MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xmblbq BL MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmblbr BL MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode of the a device
+* cascode of the a device, two 40/1 units
 * Its drain on VDD moved V_GS,a by 0.8 mV over the supply range through DIBL.
 * The cascode is wide, so AD sits high enough to bias the cascode of w too.
+* One unit left the a stack 46 mV of margin at ss, 125 C, 1.62 V.
 xmak VDD TOP AD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmal VDD TOP AD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * a device, follower from the top of the stack
 * A 4x4 stack of the unit keeps W/L at one unit with sixteen times its area,
@@ -141,8 +143,7 @@ xmadd SF3 TOP VE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * the I_Q diode and its copy in the ADA, so every copy of I_Q has four times
 * the area and keeps its diode's length. At l=4 a 4x4 copy of the 2x2 diode
 * carries about 7 % less than at l=2, so the I_Q copies are 10.75 and 10.85
-* wide and the QN copy 7.9, which keeps the currents that the curvature was
-* set with.
+* wide, which keeps the currents that the curvature was set with.
 xmqpa QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
 xmqpb QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
 xmqpc QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
@@ -176,39 +177,41 @@ xmqnn SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xmqno SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnp SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* I_a sink, 0.3 I_P plus 0.4 I_Q
-xmnaa VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnab VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnac VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnad VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnae SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnaf SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnag SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnah SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnai SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnaj SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnak SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnal SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnam SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnan SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnao SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnap SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
-xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.9 l=4 ad=2.291 as=2.291 pd=16.38 ps=16.38
+* I_a sink, 0.31 I_P plus 0.42 I_Q
+* Both parts are 4 % above the first 0.3 and 0.4, which brings the untrimmed
+* output back to 0.497 V at tt after the larger b and a stacks.
+xmnaa VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnab VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnac VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnad VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnae SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnaf SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnag SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnah SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnai SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnaj SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnak SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnal SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnam SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnan SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnao SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmnap SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
 .ends kusmo_vtx
 
 * kusmo_wip weak-inversion device

@@ -515,7 +515,7 @@ foreach {first second} $sinks {
 }
 
 # ADA drain cascodes and the a device's cascode
-lappend rows n [list [list mca 10 1 1 DA CG DAC] [list mcb 10 1 1 OUTA CG OAC] [list mak 40 1 1 VDD TOP VA]]
+lappend rows n [list [list mca 10 1 1 DA CG DAC] [list mcb 10 1 1 OUTA CG OAC] [list mak 40 1 1 VDD TOP VA] [list mal 40 1 1 VDD TOP VA]]
 
 # extractor a and b units, each b device two levels in series
 foreach line [matched n {*}$extractor_grid [concat [list \
@@ -529,7 +529,7 @@ foreach line [matched n {*}$extractor_grid [concat [list \
 
 # half I_Q diode and I_a sinks, a row each
 foreach group [list \
-        [list qn 10 4 QN QN SN] [list na 3 2 VE VBN SA] [list qa 7.9 4 VE QN SQ]] {
+        [list qn 10 4 QN QN SN] [list na 3.12 2 VE VBN SA] [list qa 8.2 4 VE QN SQ]] {
     lassign $group name w l drain gate middle
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }

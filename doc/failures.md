@@ -211,3 +211,7 @@ At ss, −40 °C and 1.62 V the ADA's mirror load (regular pfet_01v8 units) sat 
 ## Untrimmed output 1.6 % high after the larger I_Q copies
 
 With the I_Q units doubled in width and length (5/2 to 10/4), the extractor's b devices as two levels in series and the ADA's tail as 4x4 stacks, the untrimmed output at tt rose from 0.4965 V to 0.5081 V and the trim chose level code 25 (`signoff sim signoff/kusmo.toml trim --corner tt --samples 0 --schematic`). At l=4 a 4x4 copy of the 2x2 I_Q diode carries about 7 % less than at l=2, which took 6.4 mV, and the b stacks' body effect took 4.4 mV. The I_Q copies are now 10.75 and 10.85 wide and the QN copy 7.9, so the copies carry their former currents at tt, and the same run gives 0.5021 V at level code 30 and slope code 8, with a box of 0.743 mV in the core bench.
+
+## The a stack at 46 mV of margin when hot
+
+As a 4x4 stack, the extractor's a device kept only 46 mV between its top unit's V_DS and V_DSsat at ss, 125 °C, 1.62 V. Its V_DS is the difference between its own V_GS and that of its cascode, so the cascode is now two 40/1 units, which keeps 66 mV or more over 1.62 V to 1.98 V at −40 °C and 125 °C (ss). The change raised the untrimmed output a little, and the larger b and a stacks had already raised it by 4.4 mV, so both parts of I_a were raised by 4 % (sink units 3.12/2, QN copy units 8.2/4). The untrimmed output at tt is now 0.4974 V, the trim chooses level code 34 and slope code 6 for 9.4 ppm/°C, and the curvature box is 0.715 mV.
