@@ -14,18 +14,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # only to scale the mismatch draw. A stack is a subcircuit of its own, so a
 # group names the stack's subcircuit to reach the devices inside it.
 GROUPS = {
-    "ptat": [("kusmo_ptat", r"x.*")],
-    "ptat_mirror": [("kusmo_ptat", r"xmp[12]")],
-    "ptat_pair": [("kusmo_ptat", r"xmn[12][a-z]?")],
-    "sq": [("kusmo_rf", r"x.*"), ("kusmo_sq", r"xm.*")],
+    "ptat": [("kusmo_ptat", r"x.*"), ("kusmo_ptat_ip", r"x.*"), ("kusmo_ptat_vbn", r"x.*")],
+    "ptat_mirror": [("kusmo_ptat_ip", r"x.*")],
+    "ptat_pair": [("kusmo_ptat_vbn", r"x.*")],
+    "sq": [("kusmo_rf", r"x.*"), ("kusmo_rf_ip", r"x.*"), ("kusmo_rf_fm", r"x.*"),
+           ("kusmo_sq", r"xm.*"), ("kusmo_sq_ip", r"x.*"), ("kusmo_sq_fm", r"x.*"), ("kusmo_sq_vbd", r"x.*")],
     "extractor": [("kusmo_vtx", r"xm(b|a)[a-z]+")],
     "extractor_bias": [("kusmo_vtx", r"xm(p|q|n)[a-z]+")],
     "w_device": [("kusmo_wip", r"xm(w|c)[a-z]*")],
     "w_mirror": [("kusmo_wip", r"xm(p|n)[a-z]+|xrk.*")],
     "ada": [("kusmo_ada", r"x.*")],
-    "slope": [("kusmo_slope", r"x.*")],
+    "slope": [("kusmo_slope", r"x.*"), ("kusmo_slope_ip", r"x.*"), ("kusmo_slope_vbd", r"x.*")],
     "level": [("kusmo_level", r"x.*")],
-    "buffer": [("kusmo_buf", r"x.*")],
+    "buffer": [("kusmo_buf", r"x.*"), ("kusmo_buf_ip", r"x.*")],
 }
 
 NO_MISMATCH = "mult=1e12"

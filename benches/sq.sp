@@ -14,13 +14,13 @@ xsq vdd 0 vbp iq vbd kusmo_sq
 xql iqd iqd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vq iqd iq 0
 
-* I_P copy
-xpc ipn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* I_P copy, the stack of every I_P copy
+xpc ipn vbp vdd vdd kusmo_ptat_ip
 vp ipn ipd 0
 xpd ipd ipd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* slope string load on VBD
-xdc idn vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* slope string load on VBD, a copy of the VBD stack
+xdc idn vbd 0 kusmo_sq_vbd
 vd idp idn 0
 xdp idp idp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -33,10 +33,10 @@ vinj inj 0 dc 0 ac 1
 .control
 set num_threads=1
 save i(vq) i(vp) i(vd) v(rx) v(rxg)
-+ @m.xsq.xrf.xmpx.msky130_fd_pr__pfet_01v8[id] @m.xsq.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xsq.xmvn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsq.xmfp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xmp1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xsq.xrf.xmpx.xa.msky130_fd_pr__pfet_01v8[id] @m.xsq.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xsq.xmvn.xa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsq.xmfp.xa.msky130_fd_pr__pfet_01v8[id]
++ @m.xsq.xmp1.xa.msky130_fd_pr__pfet_01v8[id]
++ @m.xsq.xmp2.xa.msky130_fd_pr__pfet_01v8[id] @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 + v(xsq.x) v(xsq.xrf.a) v(xsq.p) v(xsq.s) v(xsq.d1) v(xsq.g1) v(xsq.g2) v(iq) v(vbd)
 
 * operating point at the corner temperature
@@ -44,11 +44,11 @@ echo "running the operating point"
 op
 echo "nodes x $&v(xsq.x) a $&v(xsq.xrf.a) p $&v(xsq.p) s $&v(xsq.s) d1 $&v(xsq.d1) g1 $&v(xsq.g1) g2 $&v(xsq.g2) iq $&v(iq) vbd $&v(vbd)"
 let i_follower = @m.xsq.xrf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_fp = abs(@m.xsq.xmfp.msky130_fd_pr__pfet_01v8[id])
-let i_fd = @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id] - abs(@m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id]) - i_fp
+let i_fp = abs(@m.xsq.xmfp.xa.msky130_fd_pr__pfet_01v8[id])
+let i_fd = @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id] - abs(@m.xsq.xmp2.xa.msky130_fd_pr__pfet_01v8[id]) - i_fp
 compose branch values $&i(vp) $&i(vq) $&i_follower $&i_fp $&i_fd
-+ $&@m.xsq.xrf.xmpx.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmvn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ $&@m.xsq.xmp1.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id]
++ $&@m.xsq.xrf.xmpx.xa.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmvn.xa.msky130_fd_pr__nfet_01v8_lvt[id]
++ $&@m.xsq.xmp1.xa.msky130_fd_pr__pfet_01v8[id] $&@m.xsq.xmp2.xa.msky130_fd_pr__pfet_01v8[id]
 + $&@m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 let branch = abs(branch) * 1e6
 echo "branches (uA): I_P copy, I_Q, I_D, I_F parts, d, VBD, A1, B2, regulator"
@@ -85,7 +85,7 @@ end
 * temperature sweep
 echo "running the temperature sweep"
 dc temp -40 125 1
-let if_t = @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id] - abs(@m.xsq.xmp2.msky130_fd_pr__pfet_01v8[id])
+let if_t = @m.xsq.xmr.msky130_fd_pr__nfet_01v8_lvt[id] - abs(@m.xsq.xmp2.xa.msky130_fd_pr__pfet_01v8[id])
 meas dc iq27 find i(vq) at=27
 meas dc ip27 find i(vp) at=27
 meas dc if27 find if_t at=27

@@ -17,6 +17,7 @@ SWEEP_START, SWEEP_STOP, SWEEP_STEP = -40, 125, 5
 LEVEL_BITS = ["l5", "l4", "l3", "l2", "l1", "l0"]
 SLOPE_BITS = ["s3", "s2", "s1", "s0"]
 SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
+SUPPLY_TEMPS = {"cold": -40.0, "hot": 125.0}
 
 
 class SimulationError(RuntimeError):
@@ -151,10 +152,10 @@ class Part:
             self.readings += 1
         return self.taken[key]
 
-    def at_supply(self, level, slope, vdd):
-        """Read at 27 C with the supply at `vdd`, the code pins following it."""
+    def at_supply(self, level, slope, vdd, temp=procedure.T_ROOM):
+        """Read at `temp` with the supply at `vdd`, the code pins following it."""
         self.drive(level, slope, vdd)
-        return self.read(level, slope, procedure.T_ROOM)
+        return self.read(level, slope, temp)
 
     def half_sweep(self, start, stop, step):
         lines = self.spice.command(f"dc temp {start} {stop} {step}\nprint v(vref)")
@@ -217,7 +218,9 @@ def main():
         print(f"slope_code = {slope}")
         print(f"code_margin = {min(level, procedure.LEVEL_MAX - level, slope, procedure.SLOPE_MAX - slope)}")
         print(f"vref_27_v = {room:.6f}")
-        print(f"vref_untrimmed_v = {part.read(procedure.LEVEL_NOMINAL, procedure.SLOPE_NOMINAL, procedure.T_ROOM):.6f}")
+        untrimmed = part.read(procedure.LEVEL_NOMINAL, procedure.SLOPE_NOMINAL, procedure.T_ROOM)
+        print(f"vref_untrimmed_v = {untrimmed:.6f}")
+        print(f"vref_untrimmed_mv = {untrimmed * 1e3:.4f}")
 
         # The drift rows are judged on the nominal part. A mismatch sample
         # sweeps only when asked, because the sweep is most of a run's time.
@@ -230,6 +233,13 @@ def main():
         low = part.at_supply(level, slope, SUPPLY_LOW)
         high = part.at_supply(level, slope, SUPPLY_HIGH)
         print(f"supply_dv_pct = {abs(high - low) / procedure.TARGET_V * 100:.4f}")
+
+        # and at both temperature ends, on the nominal part only as for the sweep
+        if not os.environ.get("SIGNOFF_SEED") or args.sweep_samples:
+            for name, temp in SUPPLY_TEMPS.items():
+                low = part.at_supply(level, slope, SUPPLY_LOW, temp)
+                high = part.at_supply(level, slope, SUPPLY_HIGH, temp)
+                print(f"supply_dv_{name}_pct = {abs(high - low) / procedure.TARGET_V * 100:.4f}")
         print(f"readings = {part.readings}")
     finally:
         spice.close()

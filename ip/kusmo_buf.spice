@@ -1,4 +1,16 @@
 * kusmo_buf output buffer
+
+* I_P unit, a 4x4 stack of the 10/2 pfet
+* Each level is one four-finger device, electrically four units in parallel.
+* Every copy of VBP is this stack, or its width scaled, so the copies keep
+* their ratios. A lone 10/2 unit beside a stacked diode carries about 10 % less.
+.subckt kusmo_buf_ip D G S B w=10
+xa D G a1 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xb a1 G a2 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xc a2 G a3 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xd a3 G S B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+.ends kusmo_buf_ip
+
 .subckt kusmo_buf VDD VSS VBP INP INN OUT FB FAST
 
 * bias filter, 1 Mohm into 3.6 pF
@@ -19,8 +31,8 @@ xcba VBF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb VBF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail, two I_P units
-xmt1 TAIL VBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmt2 TAIL VBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmt1 TAIL VBF VDD VDD kusmo_buf_ip
+xmt2 TAIL VBF VDD VDD kusmo_buf_ip
 
 * input pair, twelve 50/0.5 units a side
 xm1a NA INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -1,11 +1,32 @@
 * kusmo_slope trim string
+
+* I_P unit, a 4x4 stack of the 10/2 pfet
+* Each level is one four-finger device, electrically four units in parallel.
+* Every copy of VBP is this stack, or its width scaled, so the copies keep
+* their ratios. A lone 10/2 unit beside a stacked diode carries about 10 % less.
+.subckt kusmo_slope_ip D G S B w=10
+xa D G a1 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xb a1 G a2 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xc a2 G a3 B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xd a3 G S B sky130_fd_pr__pfet_01v8 w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+.ends kusmo_slope_ip
+
+* VBD unit, a 4x4 stack of the 2 um low-threshold nfet, source on VSS
+.subckt kusmo_slope_vbd D G S w=10
+xa D G a1 S sky130_fd_pr__nfet_01v8_lvt w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xb a1 G a2 S sky130_fd_pr__nfet_01v8_lvt w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xc a2 G a3 S sky130_fd_pr__nfet_01v8_lvt w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+xd a3 G S S sky130_fd_pr__nfet_01v8_lvt w={4*w} l=2 nf=4 ad={1.16*w} as={1.16*w} pd={8*w+2.32} ps={8*w+2.32}
+.ends kusmo_slope_vbd
+
 .subckt kusmo_slope VDD VSS VBP VBD VC FB SLP0 SLP1 SLP2 SLP3
 
 * difference current into the string end
-* Unit copies of the I_P and I_D mirrors, so dI is zero at 27 C. The end
-* node stays within about 50 mV of V_C, which both sources tolerate.
-xmi t15 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmd t15 VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.6 l=2 ad=2.204 as=2.204 pd=15.78 ps=15.78
+* Stacked copies of the I_P and VBD units. The VBD copy is 8.24 units wide, so
+* dI at 27 C stays about 60 nA at typical, as the string's codes were set
+* with. The end node stays within about 50 mV of V_C, which both tolerate.
+xmi t15 VBP VDD VDD kusmo_slope_ip
+xmd t15 VBD VSS kusmo_slope_vbd w=8.24
 
 * string, 8.6 kohm a step, so the corners need codes 5 to 9
 xr1 VC t1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7

@@ -199,3 +199,11 @@ V_C overshoots by up to 0.43 V during the supply ramp at ss_cold_lowrc, and with
 ## Kick recovery at the fast, high-resistance crossing
 
 With four sink units the follower carried twice the tail's half, and the kick recovered within 0.1 % in 1.06 µs to 1.47 µs at the sign-off's corners but 1.91 µs at ff_hot_highrc (`signoff sim benches/crossings.toml kick`), where the high sheet resistance lowers I_P and with it the follower's current. The sink is now five units and the follower fifteen, and the same crossing recovers in 1.55 µs, for 0.4 µA more supply current at typical.
+
+## Stacked copies and the netlist's parse time
+
+Writing every I_P copy and follower-mirror unit as a 4x4 stack of single devices took the reference from 1,982 to 3,002 kit instances, and ngspice then needed 94 s instead of 20 s to read the netlist before any analysis (an `op` deck of the whole reference at tt). The kit's instance expansion grows much faster than the count of one device type (1,000, 2,000 and 3,000 copies of one nfet took 8 s, 62 s and 155 s), so every bench and trim sample would have paid over a minute. Each level of a stack is now one four-finger device (`nf=4`), which the models bin and draw mismatch for exactly as four separate units (identical currents from −40 °C to 125 °C, and a mismatch scaled by the total gate area). The reference has 2,197 instances and reads in 19 s.
+
+## Lone probe copies beside stacked diodes
+
+After the stacks went in, the squarer bench reported its law 6.4 % off at −40 °C. The bench's own I_P probe was still a single 10/2 device on the stacked VBP diode, which carries a temperature-dependent fraction of I_P. The probes on VBP and VBD are now copies of the stacks, and the law is 0.70 % off at typical (`signoff sim signoff/kusmo.toml sq --corner tt`).
