@@ -55,3 +55,14 @@ def test_without_mismatch_leaves_project_subcircuits_alone():
     assert "xm2 VDD VSS VSS kusmo_c_stack\n" in text
     with pytest.raises(mismatch_share.ShareError):
         mismatch_share.without_mismatch(NETLIST, [("kusmo_c", r"x.*")])
+
+
+def test_core_groups_reach_the_core():
+    print("every group on the core's leaves marks devices of the core's schematic")
+    with open(os.path.join(os.path.dirname(__file__), "..", "ip", "kusmo_core.spice")) as handle:
+        netlist = handle.read()
+    leaves = ("kusmo_vtx", "kusmo_wip", "kusmo_ada")
+    for name, rules in mismatch_share.GROUPS.items():
+        if all(cell in leaves for cell, _ in rules):
+            marked = mismatch_share.without_mismatch(netlist, rules).count(mismatch_share.NO_MISMATCH)
+            assert marked > 0, name
