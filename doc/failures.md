@@ -215,3 +215,11 @@ With the I_Q units doubled in width and length (5/2 to 10/4), the extractor's b 
 ## The a stack at 46 mV of margin when hot
 
 As a 4x4 stack, the extractor's a device kept only 46 mV between its top unit's V_DS and V_DSsat at ss, 125 °C, 1.62 V. Its V_DS is the difference between its own V_GS and that of its cascode, so the cascode is now two 40/1 units, which keeps 66 mV or more over 1.62 V to 1.98 V at −40 °C and 125 °C (ss). The change raised the untrimmed output a little, and the larger b and a stacks had already raised it by 4.4 mV, so both parts of I_a were raised by 4 % (sink units 3.12/2, QN copy units 8.2/4). The untrimmed output at tt is now 0.4974 V, the trim chooses level code 34 and slope code 6 for 9.4 ppm/°C, and the curvature box is 0.715 mV.
+
+## Stacked copies and the netlist's parse time
+
+Writing every I_P copy and follower-mirror unit as a 4x4 stack of single devices took the reference from 1,982 to 3,002 kit instances, and ngspice then needed 94 s instead of 20 s to read the netlist before any analysis (an `op` deck of the whole reference at tt). The kit's instance expansion grows much faster than the count of one device type (1,000, 2,000 and 3,000 copies of one nfet took 8 s, 62 s and 155 s), so every bench and trim sample would have paid over a minute. Each level of a stack is now one four-finger device (`nf=4`), which the models bin and draw mismatch for exactly as four separate units (identical currents from −40 °C to 125 °C, and a mismatch scaled by the total gate area). The reference has 2,197 instances and reads in 19 s.
+
+## Lone probe copies beside stacked diodes
+
+After the stacks went in, the squarer bench reported its law 6.4 % off at −40 °C. The bench's own I_P probe was still a single 10/2 device on the stacked VBP diode, which carries a temperature-dependent fraction of I_P. The probes on VBP and VBD are now copies of the stacks, and the law is 0.70 % off at typical (`signoff sim signoff/kusmo.toml sq --corner tt`).
