@@ -30,9 +30,11 @@ xrvtx vdd 0 xdut.vbp xdut.vbn xdut.iq rve rtop rva core_replica_vtx
 xrwip vdd 0 xdut.vbp rve rva rv1 core_replica_wip
 xrada vdd 0 xdut.vbn riq rv1 rfb rfb rtop core_replica_ada
 
-* current probes on the top-level nets, unit copies into their own ammeters
+* current probes on the top-level nets, copies into their own ammeters
+* The VBD probe is a copy of the stacked VBD diode, because a lone unit
+* beside a stack carries about 10 % less.
 vmd nd vdd 0
-xcd nd xdut.vbd 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcd nd xdut.vbd 0 kusmo_sq_vbd w=10
 vmq vdd nq 0
 xcq iqc xdut.iq nq vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 rcq iqc 0 10k
@@ -75,12 +77,12 @@ save @m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id] @m.xrvtx.xmaaa.msky130_fd_pr__n
 save @m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id]
 save @m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id] @m.xrwip.xmpvda.msky130_fd_pr__pfet_01v8[id]
 save @m.xrwip.xmpnda.msky130_fd_pr__pfet_01v8[id]
-save @m.xrada.xmac.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xrada.xmada.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id]
 save @m.xrada.xmqdc.msky130_fd_pr__pfet_01v8[id]
 save @r.xdut.xlevel.xru293.rbody[i]
-save @m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xptat.xmp1.xd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmp2.xd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xmpc.xd.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xslope.xmi.xd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslope.xmd.xd.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmt1.xd.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -113,27 +115,27 @@ let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_w = 4 * @m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id]
 wrdata core_branch.dat i_a i(vmd) i(vmq) i_ada i_w i(vmqn)
 let sink = 2 * abs(i(ek))
-let slope_in = abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
+let slope_in = abs(@m.xdut.xslope.xmi.xd.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.xd.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg_level = abs(@r.xdut.xlevel.xru293.rbody[i])
-let leg0 = 1 * abs(@m.xdut.xptat.xmp1.msky130_fd_pr__pfet_01v8[id])
-let leg1 = 1 * abs(@m.xdut.xptat.xmp2.msky130_fd_pr__pfet_01v8[id])
-let leg2 = 1 * abs(@m.xdut.xptat.xmpc.msky130_fd_pr__pfet_01v8[id])
+let leg0 = 1 * abs(@m.xdut.xptat.xmp1.xd.msky130_fd_pr__pfet_01v8[id])
+let leg1 = 1 * abs(@m.xdut.xptat.xmp2.xd.msky130_fd_pr__pfet_01v8[id])
+let leg2 = 1 * abs(@m.xdut.xptat.xmpc.xd.msky130_fd_pr__pfet_01v8[id])
 let leg3 = 4 * abs(@m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id])
 let leg4 = 4 * abs(@m.xrvtx.xmaaa.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg5 = 4 * abs(@m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id])
 let leg6 = 4 * abs(@m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id])
 let leg7 = 4 * abs(@m.xrwip.xmpvda.msky130_fd_pr__pfet_01v8[id])
 let leg8 = 4 * abs(@m.xrwip.xmpnda.msky130_fd_pr__pfet_01v8[id])
-let leg9 = 2 * abs(@m.xrada.xmac.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg9 = 4 * abs(@m.xrada.xmada.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg10 = 2 * abs(@m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id])
 let leg11 = 2 * abs(@m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id])
 let leg12 = 2 * abs(@m.xrada.xmqdc.msky130_fd_pr__pfet_01v8[id])
 * the output devices carry the sink, the level string and what the slope string takes from VC
 let leg13 = sink + leg_level - slope_in
 let leg14 = sink
-let leg15 = 1 * abs(@m.xdut.xslope.xmi.msky130_fd_pr__pfet_01v8[id])
-let leg16 = 1 * abs(@m.xdut.xslope.xmd.msky130_fd_pr__nfet_01v8_lvt[id])
-let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.msky130_fd_pr__pfet_01v8[id])
+let leg15 = 1 * abs(@m.xdut.xslope.xmi.xd.msky130_fd_pr__pfet_01v8[id])
+let leg16 = 1 * abs(@m.xdut.xslope.xmd.xd.msky130_fd_pr__nfet_01v8_lvt[id])
+let leg17 = 2 * abs(@m.xdut.xbuf.xmt1.xd.msky130_fd_pr__pfet_01v8[id])
 let leg18 = 12 * abs(@m.xdut.xbuf.xm1a.msky130_fd_pr__pfet_01v8[id])
 let leg19 = 12 * abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__pfet_01v8[id])
 let leg20 = 15 * abs(@m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id])

@@ -11,7 +11,8 @@ set return_grid {4 8}
 set pair_unit {10 1}
 set pair_count 50
 set pair_small {3.6 1.2}
-set pair_grid {3 18}
+set pair_grid {4 18}
+set pair_stack 4
 set load_unit {10 2}
 set rk_length 50
 set rk_units 3
@@ -497,7 +498,7 @@ for {set first $w_row} {$first < $w_count} {incr first $w_row} {
 
 # ADA input pair, the small stack at the centre
 foreach line [matched n {*}$pair_grid [concat \
-        [levels ma $ada_stack $pair_small DAC FB NS TAIL] \
+        [levels ma $pair_stack $pair_small DAC FB NS TAIL] \
         [list [list mb $pair_count [list mb {*}$pair_unit 1 OAC V1 TAIL]]]] $pair_unit] {
     lappend rows n $line
 }
