@@ -42,10 +42,10 @@ rcq iqc 0 10k
 * QN branch probe, a copy of the half-I_Q stack into 0.5 V
 vqn eq 0 0.5
 vmqn vdd nqp 0
-xcqpa eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+xcqpa eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpb eq xdut.iq nqpm vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpc nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcqpd nqpm xdut.iq nqp vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output sink, one of its two stacks with the drain held at V_C
 xrk1a rk xdut.vbn rk1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

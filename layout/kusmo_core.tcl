@@ -464,13 +464,13 @@ lappend rows pl [concat \
     [units mo 3 10 2 VC OUTA VDD]]
 
 # I_b source
-lappend rows p [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD]
+lappend rows p [stacked pb $bias_stack 26 2 TOP VBP SB VDD]
 
 # half I_Q source, I_Q diode and its copy
 lappend rows p [concat \
-    [stacked qp $bias_stack 10.75 4 QN IQ SP VDD] \
+    [stacked qp $bias_stack 10 4 QN IQ SP VDD] \
     [stacked mqd $ada_stack 20 4 IQ IQ QD VDD] \
-    [stacked mqc $ada_stack 10.85 4 OUTA IQ QC VDD]]
+    [stacked mqc $ada_stack 10.1 4 OUTA IQ QC VDD]]
 
 # ADA mirror load
 foreach line [matched pl 1 [expr {2 * $ada_stack ** 2}] [concat \
@@ -530,7 +530,7 @@ foreach line [matched n {*}$extractor_grid [concat [list \
 
 # half I_Q diode and I_a sinks, a row each
 foreach group [list \
-        [list qn 10 4 QN QN SN] [list na 3.12 2 VE VBN SA] [list qa 8.2 4 VE QN SQ]] {
+        [list qn 10 4 QN QN SN] [list na 3 2 VE VBN SA] [list qa 7.87 4 VE QN SQ]] {
     lassign $group name w l drain gate middle
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }

@@ -223,3 +223,7 @@ Writing every I_P copy and follower-mirror unit as a 4x4 stack of single devices
 ## Lone probe copies beside stacked diodes
 
 After the stacks went in, the squarer bench reported its law 6.4 % off at −40 °C. The bench's own I_P probe was still a single 10/2 device on the stacked VBP diode, which carries a temperature-dependent fraction of I_P. The probes on VBP and VBD are now copies of the stacks, and the law is 0.70 % off at typical (`signoff sim signoff/kusmo.toml sq --corner tt`).
+
+## Centring lost with the stacked bias diodes
+
+With the VBP and VBN diodes as 4x4 stacks, every stacked copy in the core lost the 10 % that it had carried beside a single-unit diode. I_b fell from 2.56 I_P to 2.33 I_P and I_Q rose 7 % against I_P, so at tt the untrimmed output fell from 0.497 V to 0.479 V, the output's chord from −40 °C to 125 °C at the nominal codes went from −4.7 mV to −21.6 mV, the trim clamped the slope code at 0, and the curvature box rose to 1.03 mV (`signoff sim signoff/kusmo.toml trim` and `core`, tt, schematic). The I_b units are now 26/2, the I_a sink units 3.0/2 and the QN copy units 7.87/4, and the I_Q copies 10.0/4 and 10.1/4, which restores the core's former current ratios. The same trim run gives 0.5013 V at level code 30 and slope code 6.
