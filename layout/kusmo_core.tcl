@@ -530,7 +530,7 @@ foreach line [matched n {*}$extractor_grid [concat [list \
 
 # half I_Q diode and I_a sinks, a row each
 foreach group [list \
-        [list qn 10 4 QN QN SN] [list na 3 2 VE VBN SA] [list qa 7.87 4 VE QN SQ]] {
+        [list qn 10 4 QN QN SN] [list na 1.5 2 VE VBN SA] [list qa 9.4 4 VE QN SQ]] {
     lassign $group name w l drain gate middle
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }

@@ -7,7 +7,7 @@ These notes give how the design departs from the project's architecture plan, ho
 | Point | Plan | This design | Reason |
 |---|---|---|---|
 | Core sum | V_1 = 2·V_E − V_GS,w | V_1 = (7/3)·V_E − (4/3)·V_GS,w, with R_K of three 50 µm units and R_K' of four | the extractor's drift left too small a PTAT part for the slope code to reach, and a larger weight of V_GS,w spread the corners' slope codes with the sheet resistance |
-| Extractor bias | I_a : I_b = 4 : 9 from I_P | I_b = 2.45·I_P, I_a = 0.3·I_P + 0.4·I_Q, so kusmo_vtx has an IQ port inside the core | takes the convex bow of the extractor out of V_1, and leaves V_E an overdrive term that narrows the corners' slope codes |
+| Extractor bias | I_a : I_b = 4 : 9 from I_P | I_b = 2.6·I_P, I_a = 0.15·I_P + 0.47·I_Q, so kusmo_vtx has an IQ port inside the core | takes the convex bow of the extractor out of V_1, and leaves V_E an overdrive term that narrows the corners' slope codes |
 | Squarer divisor | I_Q = I_P² / I_D | I_Q = 3.33·I_P² / I_F with I_F = 0.8·I_P + 3 I_D copies | I_D falls with temperature, so the plan's I_Q was not PTAT-squared |
 | ADA bias | curvature set by the bias of w | I_Q copy of 0.5 I_Q over a four-unit I_P tail | the extractor's bias now carries most of the curvature correction |
 | ADA output stage | compensation and output device referred to VSS, or cascoded | PMOS output devices (low threshold) with the compensation capacitor from V_C into the source of the OUTA-side drain cascode | keeps the pair and its curvature setting, and OUTA then follows VDD through the output devices' gate capacitance |

@@ -227,3 +227,7 @@ After the stacks went in, the squarer bench reported its law 6.4 % off at −40 
 ## Centring lost with the stacked bias diodes
 
 With the VBP and VBN diodes as 4x4 stacks, every stacked copy in the core lost the 10 % that it had carried beside a single-unit diode. I_b fell from 2.56 I_P to 2.33 I_P and I_Q rose 7 % against I_P, so at tt the untrimmed output fell from 0.497 V to 0.479 V, the output's chord from −40 °C to 125 °C at the nominal codes went from −4.7 mV to −21.6 mV, the trim clamped the slope code at 0, and the curvature box rose to 1.03 mV (`signoff sim signoff/kusmo.toml trim` and `core`, tt, schematic). The I_b units are now 26/2, the I_a sink units 3.0/2 and the QN copy units 7.87/4, and the I_Q copies 10.0/4 and 10.1/4, which restores the core's former current ratios. The same trim run gives 0.5013 V at level code 30 and slope code 6.
+
+## Curvature box of 1.48 mV after the stacked bias diodes
+
+With the former current ratios restored, the core bench still gave a box of 1.48 mV at tt against 1.0 mV (`signoff sim signoff/kusmo.toml core --corner tt --schematic`). The output bowed downward by 1.5 mV at mid-range, because V_1 had lost the upward bow of 2.2 mV that it showed with the single-unit diodes, while the ADA's term was unchanged. Less I_Q in the ADA or in I_a made the bow deeper. I_a now takes 0.47 I_Q and 0.15 I_P (QN copy units 9.4/4, VBN sink units 1.5/2), and the box is 0.66 mV. The same trim run gives an untrimmed output of 0.5007 V at level code 30 and slope code 3, and a TC after trim of 31.4 ppm/°C, with the trim's chord target still that of the single-unit diodes.
