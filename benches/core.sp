@@ -75,8 +75,8 @@ save i(vmd) i(vmq) i(vmqn) i(ek)
 save @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrvtx.xmqam.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id] @m.xrvtx.xmaaa.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id]
-save @m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id] @m.xrwip.xmpvda.msky130_fd_pr__pfet_01v8[id]
-save @m.xrwip.xmpnda.msky130_fd_pr__pfet_01v8[id]
+save @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id] @m.xrwip.xmpvc.msky130_fd_pr__pfet_01v8[id]
+save @m.xrwip.xmpnc.msky130_fd_pr__pfet_01v8[id]
 save @m.xrada.xmada.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id]
 save @m.xrada.xmqdc.msky130_fd_pr__pfet_01v8[id]
@@ -93,7 +93,7 @@ let i_a = 4 * @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] + 4 * @m.xrvtx.xmq
 let i_d = i(vmd)
 let i_q = i(vmq)
 let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_w = 4 * @m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id]
+let i_w = 2 * @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id]
 let i_qn = i(vmqn)
 let v_c = v(xdut.vc)
 echo "vgsw_v = $&vgsw"
@@ -112,7 +112,7 @@ let v1 = v(rv1)
 wrdata core_sweep.dat v1 v(xdut.vc) v(vref)
 let i_a = 4 * @m.xrvtx.xmnam.msky130_fd_pr__nfet_01v8_lvt[id] + 4 * @m.xrvtx.xmqam.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_ada = 2 * @m.xrada.xmlac.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_w = 4 * @m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id]
+let i_w = 2 * @m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id]
 wrdata core_branch.dat i_a i(vmd) i(vmq) i_ada i_w i(vmqn)
 let sink = 2 * abs(i(ek))
 let slope_in = abs(@m.xdut.xslope.xmi.xd.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xslope.xmd.xd.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -123,9 +123,9 @@ let leg2 = 1 * abs(@m.xdut.xptat.xmpc.xd.msky130_fd_pr__pfet_01v8[id])
 let leg3 = 4 * abs(@m.xrvtx.xmpbm.msky130_fd_pr__pfet_01v8[id])
 let leg4 = 4 * abs(@m.xrvtx.xmaaa.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg5 = 4 * abs(@m.xrvtx.xmqpm.msky130_fd_pr__pfet_01v8[id])
-let leg6 = 4 * abs(@m.xrwip.xmpwda.msky130_fd_pr__pfet_01v8[id])
-let leg7 = 4 * abs(@m.xrwip.xmpvda.msky130_fd_pr__pfet_01v8[id])
-let leg8 = 4 * abs(@m.xrwip.xmpnda.msky130_fd_pr__pfet_01v8[id])
+let leg6 = 2 * abs(@m.xrwip.xmpwc.msky130_fd_pr__pfet_01v8[id])
+let leg7 = 2 * abs(@m.xrwip.xmpvc.msky130_fd_pr__pfet_01v8[id])
+let leg8 = 2 * abs(@m.xrwip.xmpnc.msky130_fd_pr__pfet_01v8[id])
 let leg9 = 4 * abs(@m.xrada.xmada.msky130_fd_pr__nfet_01v8_lvt[id])
 let leg10 = 2 * abs(@m.xrada.xmlbc.msky130_fd_pr__pfet_01v8_lvt[id])
 let leg11 = 2 * abs(@m.xrada.xmqcc.msky130_fd_pr__pfet_01v8[id])

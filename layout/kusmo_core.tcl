@@ -6,8 +6,8 @@ set extractor_b 18
 set extractor_a 4
 set extractor_grid {8 12}
 set mirror_unit {40 4}
-set mirror_grid {4 12}
-set return_grid {4 8}
+set mirror_grid {1 12}
+set return_grid {1 8}
 set pair_unit {10 1}
 set pair_count 50
 set pair_small {3.6 1.2}
@@ -32,7 +32,7 @@ set w_row 20
 
 # stacks of unit devices, as many in series as in parallel
 set bias_stack 4
-set mirror_stack 4
+set mirror_stack 2
 set ada_stack 2
 set tail_count 4
 set sink_count 2

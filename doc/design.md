@@ -23,7 +23,7 @@ The beta multiplier starts from a MIM capacitor that couples the supply ramp int
 
 The core (extractor, device w with its cascode, the I_w mirrors with their cascodes, R_K and R_K', and the ADA with its compensation) is drawn by the Magic script `layout/kusmo_core.tcl` from the kit's device generators. It places rows of unit devices, draws its own straps and vertical trunks, labels every port on metal3 and surrounds the core with a substrate guard ring. `make layout` writes `build/layout/kusmo_core.gds`, which is never committed. The unit counts of every group are set at the top of the script.
 
-Matched groups are common-centroid arrays with a dummy at each end of every row: the extractor's a and b units, the I_w mirror with its two copies, the n mirror with its return, the ADA's mirror load, and the ADA pair with the stacked narrow device at the centre of the wide one. R_K is three 50 µm units and R_K' four, interleaved so that R_K' takes both ends and the centre and both share one centroid, with a dummy strip at each side. The bias sources of the extractor are 4x4 stacks of their unit, each in its own row. Each b device of the extractor is two levels of 18 units in series, and the a device a 4x4 stack, all in one centroid array. The I_w mirror, its two copies, the n mirror and its return are 4x4 stacks of the 40/4 unit in centroid arrays of four rows. The ADA's tail (four stacks) and output sink (two stacks) are 4x4 stacks of the VBN unit, two stacks a row, and its mirror load is drawn with low-threshold units. Every unit of device w has its own drain and source diffusion, as the netlist gives it, because the leakage of a shared drain would move V_1 by about 3 mV at 125 °C. The 40 µm mirror units have a tap column in every gap of their rows, because the taps above and below a row would otherwise leave the middle of the diffusion more than 15 µm from a tap. The ADA's compensation capacitor is six 28 µm MIM units, and its cascode-gate filter one more with a 60 µm resistor.
+Matched groups are common-centroid arrays with a dummy at each end of every row: the extractor's a and b units, the I_w mirror with its two copies, the n mirror with its return, the ADA's mirror load, and the ADA pair with the stacked narrow device at the centre of the wide one. R_K is three 50 µm units and R_K' four, interleaved so that R_K' takes both ends and the centre and both share one centroid, with a dummy strip at each side. The bias sources of the extractor are 4x4 stacks of their unit, each in its own row. Each b device of the extractor is two levels of 18 units in series, and the a device a 4x4 stack, all in one centroid array. The ADA's tail (four stacks) and output sink (two stacks) are 4x4 stacks of the VBN unit, two stacks a row, and its mirror load is drawn with low-threshold units. Every unit of device w has its own drain and source diffusion, as the netlist gives it, because the leakage of a shared drain would move V_1 by about 3 mV at 125 °C. The 40 µm mirror units have a tap column in every gap of their rows, because the taps above and below a row would otherwise leave the middle of the diffusion more than 15 µm from a tap. The ADA's compensation capacitor is six 28 µm MIM units, and its cascode-gate filter one more with a 60 µm resistor.
 
 `signoff/kusmo_core.toml` holds the core's DRC, LVS and TC with the core extracted, and plants one layout fault (the cascode gate of device w left on TOP), which LVS must catch. `signoff/kusmo.toml` lists the core with its layout, so every row there simulates the extracted core. Inner nets of the core then carry flattened names (`xdut.xcore.xwip_vk` for `xwip/VK`), which the schematic does not have. The core testbench therefore reads the core only through its ports and the top-level nets, and takes every inner figure from a replica of the core's leaves on the same VBP, VBN and IQ (`benches/core_replica.spice`, typed out from the schematic by `make core-replica`). `make core-views` runs it on the schematic and on the extracted core. The other blocks are schematics and are not drawn yet.
 

@@ -231,3 +231,7 @@ With the VBP and VBN diodes as 4x4 stacks, every stacked copy in the core lost t
 ## Curvature box of 1.48 mV after the stacked bias diodes
 
 With the former current ratios restored, the core bench still gave a box of 1.48 mV at tt against 1.0 mV (`signoff sim signoff/kusmo.toml core --corner tt --schematic`). The output bowed downward by 1.5 mV at mid-range, because V_1 had lost the upward bow of 2.2 mV that it showed with the single-unit diodes, while the ADA's term was unchanged. Less I_Q in the ADA or in I_a made the bow deeper. I_a now takes 0.47 I_Q and 0.15 I_P (QN copy units 9.4/4, VBN sink units 1.5/2), and the box is 0.66 mV. The same trim run gives an untrimmed output of 0.5007 V at level code 30 and slope code 3, and a TC after trim of 31.4 ppm/°C, with the trim's chord target still that of the single-unit diodes.
+
+## Power-up overshoot with the larger I_w mirror
+
+With the I_w mirror, its copies and its return as 4x4 stacks of the 40/4 unit, VREF stayed near 0 V for 20 µs after the 10 µs ramp and then overshot to 0.68 V (at 37.6 µs), and it settled only at 48 µs (`signoff sim signoff/kusmo.toml startup --corner tt --schematic`). The mirror's gate node DW carried about 65 pF, which I_w of about 1 µA slews at some 15 mV/µs. The same run with the 2x2 stacks restored settles at 21.4 µs and peaks at 0.501 V, so the mirror keeps its 2x2 stacks and its share of the output's mismatch.
