@@ -23,3 +23,19 @@ The table comes from `signoff sim benches/mismatch.toml share --corner tt --samp
 The shares add to 7.2 mV as a root sum of squares, less than the 8.6 mV of all devices together, so the squarer's error is not independent of the rest (its I_Q sets the extractor's and the ADA's bias). Thirty draws give each sigma to about ±13 %. The level codes of the 30-sample trim run at typical (`signoff sim signoff/kusmo.toml trim --corner tt`, core extracted, commit 6aee13d) spread with a sigma of 7.3 codes, or 7.3 mV.
 
 Against the 3 mV (0.6 %) that the level range needs, the squarer alone is twice the budget. Its error comes from the single 10/2 copies of I_P and the output diode's units, which must keep the diode's unit geometry, so that the copy ratios hold over temperature. The three attempts are in `doc/attempts/mismatch_sigma-*.md`, and the row stays open.
+
+## Core shares after the larger core devices
+
+The core's I_Q copies and the extractor's a and b devices have four times their former area, and the ADA's FB-side input is a 4x4 stack. Two runs measured the effect, both with `--schematic` at tt.
+
+| Group | Devices | Before the bias stacks, 30 draws (mV) | With the bias stacks, 12 draws (mV) |
+|---|---|---|---|
+| All devices | | 5.85 | 2.65 |
+| Extractor a and b devices | kusmo_vtx xma*, xmb* | 0.68 | 0.68 |
+| Extractor bias | kusmo_vtx stacks | 0.89 | 1.13 |
+| of which the I_Q copies | xmq* in kusmo_vtx and kusmo_ada | | 0.78 |
+| I_w mirror, return and R_K' | kusmo_wip | 1.59 | 1.10 |
+| ADA | kusmo_ada | 1.11 | 0.78 |
+| of which the input pair | xma*, xmb* in kusmo_ada | | 0.49 |
+
+The first column is `signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic -j 2` at commit 1fca6a4, with the ADA's FB side still a 2x2 stack. The second column ran the same bench with the core's groups alone at commit 2bf1504 and was stopped after 12 of its 30 draws, so each sigma is known to about ±20 %. That commit had the I_w mirror as 4x4 stacks, which were later taken back to 2x2 because they slowed the power-up, so the mirror's share is again about 1.6 mV. The core's shares then add to about 2.2 mV as a root sum of squares, above the 1.2 mV that the 0.5 % target leaves for the core.
