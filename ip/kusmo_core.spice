@@ -3,28 +3,31 @@
 * kusmo_vtx threshold extractor
 .subckt kusmo_vtx VDD VSS VBP VBN IQ VE TOP AD
 
-* I_b source, 2.45 I_P
+* I_b source, 2.6 I_P
+* A 4x4 stack of 26/2 units against the stacked VBP diode. The first 24.5/2
+* stack beside a single-unit diode carried about 2.55 I_P, the ratio that the
+* curvature was set with.
 * I_a : I_b sits below the 4 : 9 of a balanced extractor, so V_E keeps a small
 * overdrive term. It grows with the bias current, against the drift of V_GS,w,
 * and so takes part of the sheet-resistance corner out of the slope code.
 * I_a carries a share of I_Q, so it rises faster with temperature than I_b and
 * takes most of the convex bow out of V_E.
-xmpba TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbb TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbc TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbd TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbe SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbf SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbg SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbh SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbi SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbj SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbk SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbl SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbm SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbn SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbo SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xmpbp SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xmpba TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbb TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbc TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbd TOP VBP SB1 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbe SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbf SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbg SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbh SB1 VBP SB2 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbi SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbj SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbk SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbl SB2 VBP SB3 VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbm SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbn SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbo SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmpbp SB3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * b device, nine units' W/L as two in series of 18 in parallel
 * Four times the area of nine single units, because the b and a devices set
@@ -141,25 +144,24 @@ xmadd SF3 TOP VE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * half I_Q onto an nfet diode
 * The I_Q units are twice the width and length of the first 5/2 units, as are
 * the I_Q diode and its copy in the ADA, so every copy of I_Q has four times
-* the area and keeps its diode's length. At l=4 a 4x4 copy of the 2x2 diode
-* carries about 7 % less than at l=2, so the I_Q copies are 10.75 and 10.85
-* wide, which keeps the currents that the curvature was set with.
-xmqpa QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpb QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpc QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpd QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpe SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpf SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpg SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqph SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpi SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpj SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpk SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpl SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpm SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpn SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpo SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
-xmqpp SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.75 l=4 ad=3.1175 as=3.1175 pd=22.08 ps=22.08
+* the area and keeps its diode's length. The ADA's copy units are 10.1 wide,
+* which sets V_C's chord at the nominal slope code.
+xmqpa QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpb QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpc QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpd QN IQ SP1 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpe SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpf SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpg SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqph SP1 IQ SP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpi SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpj SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpk SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpl SP2 IQ SP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpm SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpn SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpo SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpp SP3 IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqna QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnb QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnc QN QN SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -177,41 +179,42 @@ xmqnn SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xmqno SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqnp SN3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* I_a sink, 0.31 I_P plus 0.42 I_Q
-* Both parts are 4 % above the first 0.3 and 0.4, which brings the untrimmed
-* output back to 0.497 V at tt after the larger b and a stacks.
-xmnaa VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnab VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnac VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnad VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnae SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnaf SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnag SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnah SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnai SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnaj SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnak SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnal SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnam SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnan SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnao SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmnap SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=2 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
-xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.2 l=4 ad=2.378 as=2.378 pd=16.98 ps=16.98
+* I_a sink, 0.15 I_P plus 0.47 I_Q
+* With the stacked bias diodes I_Q rises less steeply against I_P, and an I_a
+* of 0.3 I_P plus 0.39 I_Q left a box of 1.48 mV at tt. The larger I_Q share
+* takes that bow out of V_E again.
+xmnaa VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnab VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnac VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnad VE VBN SA1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnae SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnaf SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnag SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnah SA1 VBN SA2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnai SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnaj SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnak SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnal SA2 VBN SA3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnam SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnan SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnao SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnap SA3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmqaa VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqab VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqac VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqad VE QN SQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqae SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqaf SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqag SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqah SQ1 QN SQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqai SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqaj SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqak SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqal SQ2 QN SQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqam SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqan SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqao SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xmqap SQ3 QN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 ad=2.726 as=2.726 pd=19.38 ps=19.38
 .ends kusmo_vtx
 
 * kusmo_wip weak-inversion device
@@ -315,7 +318,8 @@ xrkc KM2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * I_w mirror
 * Every device is a 2x2 stack of w=40 l=4 (32x the area of w=10 l=2) to avoid
 * a copy error of I_w, because it reaches V1 through R_K' and I_a through
-* the return at VE.
+* the return at VE. Keep the area: with 4x4 stacks DW carried about 65 pF,
+* which I_w slewed so slowly that VREF overshot to 0.68 V at power-up.
 xmpwa DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpwb DWS DW MPW_M VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpwc MPW_M DW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -361,12 +365,25 @@ xrk2d VM3 VE VSS sky130_fd_pr__res_high_po w=0.35 l=50
 .subckt kusmo_ada VDD VSS VBN IQ V1 FB VC VT
 
 * input pair, W/L ratio 167, V1 side weakly inverted
-* The FB side is a 2x2 stack for its offset, which reaches V_C in full. Its unit
-* keeps the length of the V1 side, because the two must drift alike.
-xmaa DAC FB NS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmab DAC FB NS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmac NS FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmad NS FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* The FB side is a 4x4 stack for its offset, which reaches V_C in full. Its unit
+* keeps the length of the V1 side, because the two must drift alike. A 2x2
+* stack left the pair most of the ADA's 1.1 mV share of the output's sigma.
+xmaaa DAC FB NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmaab DAC FB NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmaac DAC FB NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmaad DAC FB NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmaba NS1 FB NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmabb NS1 FB NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmabc NS1 FB NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmabd NS1 FB NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmaca NS2 FB NS3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmacb NS2 FB NS3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmacc NS2 FB NS3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmacd NS2 FB NS3 VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmada NS3 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmadb NS3 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmadc NS3 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmadd NS3 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1.2 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * drain cascodes of both sides, gates on the extractor's top node through CG
 * Without them the supply reached the drains and moved the offset by 1.9 mV
 * over 1.62 V to 1.98 V, and the wide side loaded the Miller node.
@@ -519,10 +536,10 @@ xmqda IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40
 xmqdb IQ IQ QD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmqdc QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmqdd QD IQ VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
-xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
-xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
-xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.85 l=4 ad=3.1465 as=3.1465 pd=22.28 ps=22.28
+xmqca OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.1 l=4 ad=2.929 as=2.929 pd=20.78 ps=20.78
+xmqcb OUTA IQ QC VDD sky130_fd_pr__pfet_01v8 w=10.1 l=4 ad=2.929 as=2.929 pd=20.78 ps=20.78
+xmqcc QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.1 l=4 ad=2.929 as=2.929 pd=20.78 ps=20.78
+xmqcd QC IQ VDD VDD sky130_fd_pr__pfet_01v8 w=10.1 l=4 ad=2.929 as=2.929 pd=20.78 ps=20.78
 
 * output stage, 2 uA sink plus the level string
 * Low-threshold devices put OUTA about 0.5 V above DA. With regular ones the

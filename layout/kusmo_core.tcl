@@ -11,7 +11,8 @@ set return_grid {1 8}
 set pair_unit {10 1}
 set pair_count 50
 set pair_small {3.6 1.2}
-set pair_grid {3 18}
+set pair_grid {4 18}
+set pair_stack 4
 set load_unit {10 2}
 set rk_length 50
 set rk_units 3
@@ -463,13 +464,13 @@ lappend rows pl [concat \
     [units mo 3 10 2 VC OUTA VDD]]
 
 # I_b source
-lappend rows p [stacked pb $bias_stack 24.5 2 TOP VBP SB VDD]
+lappend rows p [stacked pb $bias_stack 26 2 TOP VBP SB VDD]
 
 # half I_Q source, I_Q diode and its copy
 lappend rows p [concat \
-    [stacked qp $bias_stack 10.75 4 QN IQ SP VDD] \
+    [stacked qp $bias_stack 10 4 QN IQ SP VDD] \
     [stacked mqd $ada_stack 20 4 IQ IQ QD VDD] \
-    [stacked mqc $ada_stack 10.85 4 OUTA IQ QC VDD]]
+    [stacked mqc $ada_stack 10.1 4 OUTA IQ QC VDD]]
 
 # ADA mirror load
 foreach line [matched pl 1 [expr {2 * $ada_stack ** 2}] [concat \
@@ -497,7 +498,7 @@ for {set first $w_row} {$first < $w_count} {incr first $w_row} {
 
 # ADA input pair, the small stack at the centre
 foreach line [matched n {*}$pair_grid [concat \
-        [levels ma $ada_stack $pair_small DAC FB NS TAIL] \
+        [levels ma $pair_stack $pair_small DAC FB NS TAIL] \
         [list [list mb $pair_count [list mb {*}$pair_unit 1 OAC V1 TAIL]]]] $pair_unit] {
     lappend rows n $line
 }
@@ -529,7 +530,7 @@ foreach line [matched n {*}$extractor_grid [concat [list \
 
 # half I_Q diode and I_a sinks, a row each
 foreach group [list \
-        [list qn 10 4 QN QN SN] [list na 3.12 2 VE VBN SA] [list qa 8.2 4 VE QN SQ]] {
+        [list qn 10 4 QN QN SN] [list na 1.5 2 VE VBN SA] [list qa 9.4 4 VE QN SQ]] {
     lassign $group name w l drain gate middle
     lappend rows n [stacked $name $bias_stack $w $l $drain $gate $middle VSS]
 }
