@@ -105,8 +105,8 @@ def netlist(top_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top-units", type=int, default=294,
-                        help="units between tap 63 and VC (294 for V_C = 0.825 V)")
+    parser.add_argument("--top-units", type=int, default=295,
+                        help="units between tap 63 and VC (295 for V_C = 0.826 V)")
     parser.add_argument("--output", type=pathlib.Path,
                         default=pathlib.Path(__file__).with_name("kusmo_level.spice"))
     args = parser.parse_args()

@@ -65,16 +65,16 @@ xmvqk VBD VBP VQ VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xmvn VBD VBD VSS kusmo_sq_vbd w=10
 
 * form the divisor I_F
-* The weights (16/10 of I_P and 14 mirror units of I_D/10) set how fast I_Q
-* rises with temperature, and with it the untrimmed output's chord. With the
-* stacked copies I_P rises 3 % more from 27 C to 125 C, and the first weight
-* (12.05/10, fitted for the flattest I_F) left the typical part at slope
-* code 0. At 16/10 it needs code 7 again, and I_F rises 5 % over the range.
+* The weights (12.05/10 of I_P and 14 mirror units of I_D/10) were fitted in
+* simulation for the flattest I_F from -40 C to 125 C. A larger I_P weight
+* raises the untrimmed output's rise from 27 C to 125 C, and so the slope code,
+* but it takes away the squarer's share of the curvature correction (at 14.2/10
+* the box after the best line grew from 0.71 mV to 1.38 mV at tt).
 * Every I_P copy has the low-threshold cascode from VBP, so I_F holds over the
 * supply. The cascodes are 10/1, because at 3/8 they left the copies 0.10 V to
 * 0.12 V at ss and 125 C, and I_Q and I_F then changed their temperature law
 * with the corner.
-xmfp FP VBP VDD VDD kusmo_sq_ip w=16
+xmfp FP VBP VDD VDD kusmo_sq_ip w=12.05
 xmfpk D1 VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfda FM P VDD VDD kusmo_sq_fm
 xmfdb FM P VDD VDD kusmo_sq_fm

@@ -12,8 +12,10 @@ T_ROOM = 27.0
 T_HOT = 125.0
 
 # Chord target S*, V(125 C) - V(27 C) of the typical corner's best-box curve,
-# scaled to 0.5 V. Taken from `make characterise` at the typical corner.
-CHORD_TARGET_V = -0.39476e-3
+# scaled to 0.5 V. Slope code 2 is the best code at tt; its chord comes from
+# sweeps of codes 0, 8 and 15 on the schematic in 15 C steps, interpolated
+# between the codes (`make characterise` sweeps every code in 5 C steps).
+CHORD_TARGET_V = 0.853e-3
 
 
 class ReadingError(ValueError):
