@@ -64,12 +64,12 @@ power:
 # TC after trim of every mismatch sample, at typical and the extreme corners
 drift:
 	signoff sim benches/drift.toml trim_drift --corner tt --samples 30
-	signoff sim benches/drift.toml trim_drift --corner ss_cold,ff_hot,ss_cold_lowrc --samples 12
+	signoff sim benches/drift.toml trim_drift --corner ss_cold,ff_hot,ss_cold_lowrc,ff_hot_highrc --samples 12
 
 # every bench once at the crossing corners, outside the sign-off
 crossings:
 	signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step buf_offset ada_pm trim core sq openpins \
-	  --corner ff_hot_low,ff_hot_highrc,ss_hot_low --samples 0
+	  --corner ff_hot_low,ss_hot_low --samples 0
 
 # supply step and output noise for the datasheet, outside the sign-off
 # (give SIMFLAGS="-j 2" on a shared machine)
