@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. The first cut as built was then reviewed with cases that the project had not run (DR10 to DR19), and the revised plan once more (DR20 to DR24). A third review ran the reference as a converter sees it (charge kicks, loads other than 10 pF, supply edges, power-up peaks) and gave DR25 to DR30, which this version covers, with figures from the clean-clone CI run at commit 931758d. DR31 to DR36 of the same review concern the mismatch, the resistor corner and a power-down mode and are not built yet. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one more case (R1). The change that feeds a share of I_Q into the extractor was reviewed in the same way, by a reviewer who had no part in it, and gave R2 to R4. The first cut as built was then reviewed with cases that the project had not run (DR10 to DR19), and the revised plan once more (DR20 to DR24). A third review ran the reference as a converter sees it (charge kicks, loads other than 10 pF, supply edges, power-up peaks) and gave DR25 to DR30, which this version covers, with figures from the clean-clone CI run at commit 931758d. DR31 to DR34 of the same review, on the mismatch, the resistor corner, the supply row at both temperature ends and the core bench, are covered by this version. DR35 and DR36 concern a power-down mode, which is not built yet. Each fault is listed with the case that shows it, its severity, the fix in this design and the test or run that covers it. The figures in the last column come from ``signoff run signoff/kusmo.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Misses start-up
      - The filter between the level tap and the buffer is 0.7 MΩ into 16 pF, bypassed by a switch while the buffer's start-up timer runs, which ends once V_C and VREF have settled, and the buffer's feedback network is bypassed by the same signal. The noise from 10 Hz to 1 MHz fell from 165 µV to 64.5 µV rms at tt. The binding noise row waits for the larger devices of the mismatch work.
      - The ``startup`` rows with the filter in place, and the stretch row ``noise_wide_band`` at tt (an estimate from .noise).
+   * - DR31
+     - The ADA's drain cascodes kept 1 mV to 2 mV across the devices below them at ss, −40 °C, 1.62 V, so the untrimmed output moved 0.130 % (ss_cold) and 0.165 % (ss_cold_lowrc) from 1.62 V to 1.98 V at −40 °C, and the supply row read only at 27 °C.
+     - Misses the supply row where the part is used
+     - The ADA's mirror load is made of low-threshold units, which lift DA by about 0.5 V, so the DA-side cascode keeps 0.20 V and the FB-side input 0.44 V there. The trim bench reads the trimmed part's supply change at −40 °C and 125 °C as well as at 27 °C.
+     - Own rows ``supply_trimmed_cold`` and ``supply_trimmed_hot`` at every corner, beside the locked ``supply_trimmed``.
+   * - DR32
+     - Single 10/2 current copies at g_m/I_D of 16 to 21 each erred by 2 % or more, and the untrimmed output's mismatch sigma was 1.1 % to 1.5 %.
+     - Parts clamp their level code
+     - Every I_P copy, the VBN and VBD diodes with their copies and the follower mirror's units are 4x4 stacks of their unit, each level one four-finger device, so that every copy keeps its ratio. The translinear loop's units have four fingers, the core's I_Q copies and the extractor's a and b devices four times their area, and the ADA's tail, sink and FB-side input are 4x4 stacks. The I_w mirror stays a 2x2 stack, because a 4x4 one slowed its gate node so much that VREF overshot at power-up.
+     - Own row ``mismatch_sigma`` (at most 2.5 mV over 30 samples at tt), and the no-clamp rows.
+   * - DR33
+     - The level budget left out the fast corner with high resistance, where the trim used level code 59.
+     - Parts clamp their level code
+     - ff_hot_highrc is a corner of the sign-off, and the level string is centred on the four crossings. The sheet resistance still moves the untrimmed output by 11.8 mV at tt, because the extractor's overdrive term grows with the bias currents. Balancing the extractor nulls it but takes 21 mV from the output's rise between 27 °C and 125 °C, which only the squarer's divisor could return, at the cost of the I_Q law and the curvature (``doc/attempts/codes_inside_corners-5.md`` and ``-6.md``).
+     - ``vout_trim_corners`` and ``codes_inside_corners`` at ss_cold, ff_hot, ss_cold_lowrc and ff_hot_highrc.
+   * - DR34
+     - The core bench probed flattened names of the extracted core and gave no operating point with ``--schematic``.
+     - No schematic check of the core
+     - The core bench reads the core only through its ports and top-level nets, and takes every inner figure from a replica of the core's leaves on the same VBP, VBN and IQ (``benches/core_replica.spice``, typed out from the schematic by ``make core-replica``).
+     - ``make core-views`` runs the core bench on both views.

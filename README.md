@@ -1,6 +1,6 @@
 # KUSMO
 
-KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives the converter's 1 pF to 20 pF and draws 28.8 µA at typical. A discharged 10 pF meeting VREF is recovered to within 0.1 % in at most 1.2 µs.
+KUSMO is a trimmed 0.5 V voltage reference for the SAR converters of a data-acquisition chip, built on SKY130 from MOS devices and poly resistors only. It runs from 1.62 V to 1.98 V over −40 °C to 125 °C, drives the converter's 1 pF to 20 pF and draws 29.2 µA at typical. A discharged 10 pF meeting VREF is recovered to within 0.1 % in at most 1.5 µs.
 
 A beta multiplier sets a PTAT current I_P. A threshold extractor of nfet_01v8_lvt devices with a 9:1 ratio gives V_E, a threshold voltage with its linear drift, and a weak-inversion device w gives V_GS,w below it. The core forms V_1 = (7/3)·V_E − (4/3)·V_GS,w. An asymmetric differential amplifier (ADA) follows V_1 with an offset set by unequal current densities in its input pair. A PTAT-squared current I_Q from a translinear squarer enters one side of the pair, so the offset carries both the rest of the PTAT term and a concave term against the curvature of V_1. A share of I_Q also biases the extractor, which takes most of the curvature out of V_1 before the ADA. The slope string sets the feedback of the ADA, and the level string divides its output V_C down to 0.5 V. A low-pass filter takes the level tap VL to the buffer's input VF, and the buffer drives VREF from an NMOS source follower whose loop senses VREF slowly through a resistor and fast through a replica follower.
 
@@ -31,50 +31,47 @@ The codes are static CMOS levels. Each code pin has a long-channel pull toward i
 
 ## Results
 
-The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit 931758d, with the core extracted from its layout and every other block as its schematic. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The datasheet, `doc/datasheet.md`, gives the same run's figures as minimum, typical and maximum, with the trim procedure, the model, the curves and a section on using VREF with a converter.
+The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit b04f987, with the core extracted from its layout and every other block as its schematic. Later commits change only documents and `signoff/pending`. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The corners are tt, ss_cold, ff_hot, ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C) and ff_hot_highrc (fast transistors with high resistance and capacitance, 1.98 V, 125 °C). The datasheet, `doc/datasheet.md`, gives the trim procedure, the model, the curves and a section on using VREF with a converter.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc |
-|---|---|---|---|---|---|
-| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 25.7 | 12.4 | 26.2 | 16.0 |
-| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.090 | 0.035 | 0.064 | 0.063 |
-| Trimmed output, 30 mismatch samples at tt and 12 at each other corner, largest error (%) | at most 0.3 | 0.096 | 0.087 | 0.115 | 0.142 |
-| Trimmed output, change from 1.62 V to 1.98 V at 27 °C (%) | at most 0.15 | 0.113 | 0.126 | 0.094 | 0.138 |
-| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.4967 | 0.5155 | 0.4744 | 0.5219 |
-| Start-up, within 1 % after a 10 µs ramp ends (µs) | at most 50 | 23.1 | 30.7 | 16.4 | 16.0 |
-| Start-up, within 1 % after a 1 µs ramp ends (µs) | at most 50 | 29.7 | 29.4 | 19.1 | 20.3 |
-| Highest VREF at power-up, 10 µs and 1 µs ramps (V) | at most 0.55 | 0.497, 0.497 | 0.515, 0.516 | 0.474, 0.474 | 0.522, 0.530 |
-| Supply current (µA) | at most 30 at tt | 28.8 | 22.9 | 38.7 | 31.2 |
-| PSRR at 1 kHz at the corner's supply, 1.62 V and 1.98 V (dB) | at least 30 | 62.1, 46.9, 72.1 | 45.0, 45.0, 70.0 | 71.4, 53.9, 71.4 | 44.6, 44.6, 73.9 |
-| PSRR, least from 10 Hz to 1 MHz at 1.62 V and 1.98 V (dB) | at least 30 | 41.2, 41.8 | 41.7, 42.2 | 40.2, 40.8 | 40.6, 41.1 |
-| Supply step 1.62 V to 1.98 V and back with 1 µs edges, peak (mV) | at most 25 | +1.96, −1.49 | +1.98, −1.57 | +2.03, −1.63 | +1.99, −1.55 |
-| Charge kick, within 0.1 % of the level before it (µs) | at most 2 | 1.16 | 1.19 | 1.13 | 0.86 |
-| Charge kick, dip and shift left at 10 µs (mV) | | 182, +0.19 | 171, +0.14 | 186, +0.26 | 168, +0.18 |
-| Buffer phase margin into 10 pF (°) | at least 50 | 99.0 | 98.5 | 98.3 | 95.4 |
-| Buffer phase margin, least of 1 pF, 10 pF and 20 pF (°) | at least 50 | 98.9 | 98.4 | 98.2 | 95.3 |
-| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 83.6 | 86.7 | 80.1 | 82.0 |
-| Model against transistors, five code pairs, −40 °C to 125 °C (mV) | at most 1 | 0.193 | 0.106 | 0.326 | 0.232 |
-
-The supply current at typical keeps 1.2 µA of its limit to spare. The other corners' supply currents are read from the same start-up bench, where no row bounds them.
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| TC after trim, box, −40 °C to 125 °C (ppm/°C) | at most 80 (30 at tt, stretch) | 11.2 | 12.2 | 12.8 | 28.0 | 39.4 |
+| Trimmed output at 27 °C, error from 0.5 V (%) | at most 0.3 | 0.095 | 0.066 | 0.005 | 0.085 | 0.021 |
+| Trimmed output, 30 mismatch samples at tt and 12 at each other corner, largest error (%) | at most 0.3 | 0.099 | 0.083 | 0.097 | 0.128 | 0.094 |
+| Trimmed output, change from 1.62 V to 1.98 V at −40 °C, 27 °C and 125 °C (%) | at most 0.15 | 0.072, 0.072, 0.074 | 0.075, 0.076, 0.085 | 0.072, 0.072, 0.074 | 0.094, 0.103, 0.137 | 0.062, 0.058, 0.050 |
+| Level code and slope code of the nominal part | inside 0 to 63 and 0 to 15 | 31, 2 | 15, 4 | 45, 0 | 4, 1 | 58, 3 |
+| Untrimmed output after power-up (V) | 0.472 to 0.531 | 0.4998 | 0.5215 | 0.4732 | 0.5336 (open) | 0.4661 (open) |
+| Start-up, within 1 % after a 10 µs ramp ends (µs) | at most 50 | 21.9 | 31.7 | 17.5 | 17.3 | 28.8 |
+| Highest VREF at power-up, 10 µs ramp (V) | at most 0.55 | 0.500 | 0.522 | 0.473 | 0.534 | 0.466 |
+| Supply current (µA) | at most 30 at tt | 29.2 | 23.3 | 40.4 | 32.1 | 29.9 |
+| PSRR at 1 kHz at the corner's supply, 1.62 V and 1.98 V (dB) | at least 30 | 61.7, 57.0, 63.7 | 55.4, 55.4, 62.4 | 65.7, 57.2, 65.7 | 51.6, 51.6, 62.2 | 66.6, 61.0, 66.6 |
+| PSRR, least from 10 Hz to 1 MHz at 1.62 V and 1.98 V (dB) | at least 30 | 43.6, 44.4 | 46.0, 45.9 | 41.7, 42.4 | 44.0, 43.3 | 43.7, 44.5 |
+| Charge kick, within 0.1 % of the level before it (µs) | at most 2 | 1.13 | 1.15 | 1.08 | 0.83 | 1.49 |
+| Charge kick, dip and shift left at 10 µs (mV) | | 182, +0.18 | 172, +0.14 | 185, +0.25 | 169, +0.17 | 188, +0.20 |
+| Buffer phase margin, least of 1 pF, 10 pF and 20 pF (°) | at least 50 | 98.8 | 98.3 | 97.9 | 95.1 | 102.4 |
+| ADA phase margin, least of slope codes 0, 8 and 15 (°) | at least 50 | 76.1 | 79.4 | 71.3 | 72.3 | 76.5 |
+| Model against transistors, five code pairs, −40 °C to 125 °C (mV) | at most 1 | 0.193 | 0.133 | 0.403 | 0.283 | 0.199 |
 
 The project's own rows, judged at the corners that each names:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Codes of every sample at least 1 from an end of their ranges, 30 samples at tt | at least 1 | 6 (tt) |
-| The same, 12 samples at each extreme corner | at least 1 | 0 at ff_hot sample 9 and ss_cold_lowrc sample 11 (open) |
-| Drain-source voltage of device w at ff_hot (V) | at least 0.15 | 0.233 |
-| Curvature box of VREF at nominal codes, tt (mV) | at most 1.0 | 0.79 |
-| Least branch current at ss_cold, and over −40 °C to 125 °C at every corner (µA) | at least 0.5 | 0.53 at ss_cold; 0.61, 0.53, 0.71, 0.73 at tt, ss_cold, ff_hot, ss_cold_lowrc |
-| Regulated follower phase margin (°) | at least 50 | 79.1, 81.8, 74.5, 79.7 |
-| I_Q against I_P², largest deviation, tt (%) | at most 5 | 0.75 |
-| ADA phase margin over 12 mismatch samples at ss_cold_lowrc (°) | at least 50 | 79.5 (least of 12) |
-| Buffer offset sigma over 30 samples at tt (mV) | at most 0.75 | 0.548 |
-| Every code pin open, output change (%) and supply current change (µA) | at most 0.1 and 1 | < 2e-4 and < 3e-5 |
-| Output noise from 10 Hz to 1 MHz at tt, .noise estimate (µV rms) | at most 60, stretch | 64.5 (stretch, missed) |
+| Untrimmed output's mismatch sigma, 30 samples at tt (mV) | at most 2.5 | 2.75 (open) |
+| Codes of every sample at least 1 from an end of their ranges, 30 samples at tt | at least 1 | 1 |
+| The same, 12 samples at each of the four extreme corners | at least 1 | 0 at ff_hot (slope code) and ss_cold_lowrc sample 10 (open) |
+| ADA phase margin over 12 mismatch samples at ss_cold_lowrc (°) | at least 50 | 70.7 (least of 12) |
+| Every code pin open, output change (%) and supply current change (µA) | at most 0.1 and 1 | < 1e-4 and < 2e-4 |
+| Output noise at tt, .noise estimate, 0.1 Hz to 10 Hz and 10 Hz to 1 MHz (µV rms) | at most 20 and 60 | 17.4 and 58.7 |
 
-Two circuit faults are planted in copies of the project by the sign-off and must be caught, and both were caught in that run. `tests/faults/no_startup.patch` ties off the start-up kick and is caught by the start-up row. `tests/faults/slope_msb_inverted.patch` exchanges the gates of the slope tree's last stage, so every slope code acts with its top bit inverted, and the model bench catches it because the model, fitted from the blocks, no longer agrees with the transistors. `signoff/kusmo_core.toml` holds the drawn core's DRC, LVS and TC with the core extracted, with one planted layout fault that LVS must catch, and ended SIGNOFF PASS in the same run.
+Two circuit faults are planted in copies of the project by the sign-off and must be caught. `tests/faults/no_startup.patch` ties off the start-up kick and is caught by the start-up row. `tests/faults/slope_msb_inverted.patch` exchanges the gates of the slope tree's last stage, so every slope code acts with its top bit inverted, and the model bench catches it because the model, fitted from the blocks, no longer agrees with the transistors. `signoff/kusmo_core.toml` holds the drawn core's DRC, LVS and TC with the core extracted, with one planted layout fault that LVS must catch.
 
-`signoff run signoff/kusmo.toml` ends SIGNOFF OPEN. The open items, each with its figure and reason, are in `signoff/pending`: two mismatch samples at the extreme corners clamp their level code, because the untrimmed output's mismatch sigma (1.13 % at tt) is above the 0.6 % that the level range needs.
+`signoff run signoff/kusmo.toml` ends SIGNOFF OPEN, with these rows open in `signoff/pending`:
+
+- The untrimmed output after power-up leaves its window at ss_cold_lowrc (0.5336 V at −40 °C) and ff_hot_highrc (0.4661 V at 125 °C). The stacked bias copies made I_P rise faster with temperature, so the typical part's best slope code fell from 7 to 2, and at the nominal slope code 8 the untrimmed output now carries a larger drift. The resistor corner adds 11.8 mV at tt.
+- The mismatch sigma is 2.75 mV, against 2.5 mV.
+- ff_hot clamps its slope code at 0, and one ss_cold_lowrc sample clamps both codes. Every part still trims to within 0.13 %.
+
+The core bench runs on the schematic and on the extracted core (`make core-views`). At commit ac0df63, whose core is this one, both views gave the same figures: w's drain-source voltage 0.181 V, the curvature box at the nominal codes 0.676 mV and the least branch current over temperature 0.581 µA at tt.
 
 ## Use
 
@@ -88,15 +85,17 @@ You need ngspice, OpenVAF, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 wit
 | `make crossings` | every bench once at the crossing corners, outside the sign-off |
 | `make mismatch` | each group's share of the untrimmed output's mismatch sigma, 30 samples at typical on the schematic |
 | `make power` | power-up from a 10 ms ramp, recovery from a 20 µs dip to 0 V and the untrimmed output against the supply |
-| `make drift` | the TC after trim of every mismatch sample, 30 at typical and 12 at each extreme corner |
+| `make drift` | the TC after trim of every mismatch sample, 30 at typical and 12 at each of the four extreme corners (not run on this version) |
 | `make model` | compiles the Verilog-A model into `build/model/kusmo.osdi` |
 | `make curves` | the supply step and the output noise at every corner, outside the sign-off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make level` | types out `ip/kusmo_level.spice` from its generator `ip/gen_level.py` |
 | `make layout` | draws the core into `build/layout/kusmo_core.gds` |
 | `make layout-plot` | draws the core and writes the picture `doc/kusmo_core_layout.png` |
+| `make core-views` | runs the core bench at tt on the schematic and on the extracted core |
+| `make core-replica` | types out the core bench's replica of the core's leaves from the schematic |
 
-CI runs `.ci/run`, which installs what it needs and runs `make test`. The clean-clone run at commit 931758d took 21.5 minutes on 8 cores. The trim bench takes about 3 minutes for a corner's nominal part and about 45 s for a mismatch sample, and the model bench about 5 minutes a corner.
+CI runs `.ci/run`, which installs what it needs and runs `make test`. The clean-clone run at commit b04f987 took CITIME minutes on 8 cores, over the 30 minutes aimed at. The fifth corner adds a fifth of every bench, and the larger netlist (2,379 kit instances against 1,982) makes every temperature point of a sweep slower, because each point starts again from gmin stepping. The model bench takes about 13 minutes of one core a corner and runs again at every corner for the planted slope fault, the core bench about 14 minutes a corner, and the trim bench about 2 minutes a mismatch sample over 90 samples.
 
 ## Files
 

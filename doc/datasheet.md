@@ -1,6 +1,6 @@
 # KUSMO 0.5 V trimmed voltage reference
 
-KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 28.8 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 12.4 to 26.2 ppm/°C at the process corners. A discharged 10 pF meeting VREF is recovered to within 0.1 % of its level before the kick in at most 1.2 µs.
+KUSMO is a 0.5 V voltage reference for SAR converters on SKY130. It is built from MOS devices and poly resistors only, with no bipolar device, and draws 29.2 µA at typical. It runs from a 1.62 V to 1.98 V supply over −40 °C to 125 °C and drives a 10 pF converter load directly. You trim each part once with two static codes, a 6-bit level code and a 4-bit slope code, from readings at 27 °C and 125 °C. After trim the output stays within 0.3 % of 0.5 V at 27 °C and drifts 11.2 to 39.4 ppm/°C at the process corners. A discharged 10 pF meeting VREF is recovered to within 0.1 % of its level before the kick in at most 1.5 µs.
 
 The output is set by a threshold-voltage extractor and a weak-inversion device, which together cancel most of the temperature drift, and an asymmetric amplifier adds a PTAT-squared term against the remaining curvature. The slope code sets the amplifier's feedback tap and with it the PTAT term. The level code selects a tap of a resistor string below the amplifier's output V_C. A low-pass filter between the tap and the buffer keeps the core's noise and supply feed-through from VREF, and a unity-gain buffer drives VREF from the filtered tap. The buffer's output device is an NMOS source follower, which sources many times its quiescent current when a converter draws charge, and its loop senses VREF slowly through a resistor and fast through a replica follower, so that a charge kick never reaches the loop.
 
@@ -29,63 +29,65 @@ Every figure below was simulated with 10 pF on VREF, unless the row names anothe
 
 ## Electrical characteristics
 
-Every figure is a simulation in ngspice with the SKY130 models. "Extracted" means that the core (extractor, weak-inversion device, resistors R_K and R_K' and the asymmetric amplifier) was simulated from its drawn layout with capacitance extracted, and every other block from its schematic with estimated wire loads. The corners are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C), ff_hot (fast, 1.98 V, 125 °C) and ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C). Min and max are taken over these corners, and where a mismatch run is named, over its samples as well. The runs are:
+Every figure is a simulation in ngspice with the SKY130 models. "Extracted" means that the core (extractor, weak-inversion device, resistors R_K and R_K' and the asymmetric amplifier) was simulated from its drawn layout with capacitance extracted, and every other block from its schematic with estimated wire loads. The corners are tt (typical, 1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C), ff_hot (fast, 1.98 V, 125 °C), ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C) and ff_hot_highrc (fast transistors with high resistance and capacitance, 1.98 V, 125 °C). Min and max are taken over these corners, and where a mismatch run is named, over its samples as well. The runs are:
 
-- **CI**: `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit 931758d, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot and ss_cold_lowrc.
-- **model**: the model's own equations with the defaults of `model/kusmo.va`, the typical fit of `signoff sim signoff/kusmo.toml model` at commit 36dd0e1, whose circuit is that of the CI run.
+- **CI**: `signoff run signoff/kusmo.toml` in a clean-clone run of `.ci/run` at commit b04f987, core extracted, 30 mismatch samples at tt and 12 at each of ss_cold, ff_hot, ss_cold_lowrc and ff_hot_highrc.
+- **model**: the model's own equations with the defaults of `model/kusmo.va`, the typical fit of `signoff sim signoff/kusmo.toml model` at commit 36dd0e1. The circuit has changed since, and the defaults were not fitted again (the CI run fits the model at each corner and compares it with the transistors there).
+
+The table below was last filled from the clean-clone run at commit 931758d, before the stacked current copies of this version, except for the rows marked CI b04f987. The README gives the figures of the run at commit b04f987 for every corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, kind |
 |---|---|---|---|---|---|---|
 | Output voltage after trim | 27 °C, nominal part of each corner | 0.49955 | 0.49955 | 0.49983 | V | CI, extracted |
-| Output error after trim | 27 °C, 30 mismatch samples at tt | | 0.058 (sigma) | 0.096 | % | CI, extracted |
-| Output error after trim | 27 °C, 12 mismatch samples at each of ss_cold, ff_hot, ss_cold_lowrc | | | 0.142 | % | CI, extracted |
-| TC after trim, box method | −40 °C to 125 °C, nominal part | 12.4 | 25.7 | 26.2 | ppm/°C | CI, extracted |
+| Output error after trim | 27 °C, 30 mismatch samples at tt | | | 0.099 | % | CI b04f987, extracted |
+| Output error after trim | 27 °C, 12 mismatch samples at each of the four extreme corners | | | 0.128 | % | CI b04f987, extracted |
+| TC after trim, box method | −40 °C to 125 °C, nominal part | 11.2 | 11.2 | 39.4 | ppm/°C | CI b04f987, extracted |
 | Output before trim | level 32, slope 8, 27 °C at tt, each corner's own temperature elsewhere | 0.4744 | 0.4967 | 0.5219 | V | CI, extracted |
-| Output before trim, mismatch | 30 samples at tt, 27 °C | −2.64 | −0.50 (mean), 1.13 (sigma) | +2.24 | % | CI, extracted |
+| Output before trim, mismatch | 30 samples at tt, 27 °C | | 0.55 (sigma) | | % | CI b04f987, extracted |
 | Level step | tap ratio a code | | 0.200 | | % | model |
 | Level range | codes 0 to 63, against code 32 | −6.4 | | +6.2 | % | model |
-| Supply change, trimmed part | 1.62 V to 1.98 V at 27 °C | 0.094 | 0.113 | 0.138 | % | CI, extracted |
+| Supply change, trimmed part | 1.62 V to 1.98 V at −40 °C, 27 °C and 125 °C | 0.050 | 0.072 | 0.137 | % | CI b04f987, extracted |
 | PSRR at 1 kHz | VDD 1.62 V, 1.8 V and 1.98 V | 44.6 | 62.1 | 73.9 | dB | CI, extracted |
 | PSRR, least from 10 Hz to 1 MHz | VDD 1.62 V and 1.98 V, near 1 MHz | 40.2 | 41.2 | 42.2 | dB | CI, extracted |
 | Supply step response, peak | 1.62 V to 1.98 V and back, 1 µs edges | 1.49 | 1.96 | 2.03 | mV | CI, extracted |
 | Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.3 | 20.2 | µs | CI, extracted |
-| Supply current | settled after power-up | 22.9 | 28.8 | 38.7 | µA | CI, extracted |
+| Supply current | settled after power-up | 23.3 | 29.2 | 40.4 | µA | CI b04f987, extracted |
 | Start-up, within 1 % | after a 10 µs ramp ends | 16.0 | 23.1 | 30.7 | µs | CI, extracted |
 | Start-up, within 1 % | after a 1 µs ramp ends | 19.1 | 29.7 | 29.7 | µs | CI, extracted |
 | Highest VREF at power-up | 10 µs ramp | 0.474 | 0.497 | 0.522 | V | CI, extracted |
 | Highest VREF at power-up | 1 µs ramp | 0.474 | 0.497 | 0.530 | V | CI, extracted |
 | Charge kick, dip | discharged 10 pF through 100 Ω, 10 pF load | 167.9 | 182.0 | 186.0 | mV | CI, extracted |
-| Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 0.86 | 1.16 | 1.19 | µs | CI, extracted |
+| Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 0.83 | 1.13 | 1.49 | µs | CI b04f987, extracted |
 | Charge kick, within 122 µV | of VREF 10 µs after the switch closes | 1.19 | 1.59 | 1.67 | µs | CI, extracted |
 | Charge kick, shift | VREF 10 µs after the switch closes, against the level before | 0.14 | 0.19 | 0.26 | mV | CI, extracted |
 | Buffer phase margin | 1 pF, 10 pF and 20 pF | 95.3 | 99.0 | 99.1 | ° | CI, extracted |
 | Core amplifier phase margin | least of slope codes 0, 8 and 15 | 80.1 | 83.6 | 86.7 | ° | CI, extracted |
 | Core amplifier phase margin, mismatch | 12 samples at ss_cold_lowrc | 79.5 | | | ° | CI, extracted |
 | Buffer offset, mismatch | 30 samples at tt | | 0.548 (sigma) | | mV | CI, extracted |
-| Output noise | 0.1 Hz to 10 Hz, .noise estimate, tt | | 33.5 | | µV rms | CI, extracted |
-| Output noise | 10 Hz to 1 MHz, .noise estimate, tt | | 64.5 | | µV rms | CI, extracted |
+| Output noise | 0.1 Hz to 10 Hz, .noise estimate, tt | | 17.4 | | µV rms | CI b04f987, extracted |
+| Output noise | 10 Hz to 1 MHz, .noise estimate, tt | | 58.7 | | µV rms | CI b04f987, extracted |
 | Output noise density | 1 kHz, .noise estimate, tt | | 583 | | nV/√Hz | CI, extracted |
 | Output change, every code pin open | against the nominal codes driven | | | 1.9e-4 | % | CI, extracted |
-| Model against transistors | −40 °C to 125 °C, five code pairs | 0.106 | 0.193 | 0.326 | mV | CI, extracted |
+| Model against transistors | −40 °C to 125 °C, five code pairs | 0.133 | 0.193 | 0.403 | mV | CI b04f987, extracted |
 
 Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
 
-The supply current is that of the whole reference at the corner's supply after power-up. It keeps 1.2 µA (4.1 %) of the 30 µA limit at typical. A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 38.7 µA, because the PTAT bias currents grow with temperature.
+The supply current is that of the whole reference at the corner's supply after power-up. It keeps 0.8 µA (2.8 %) of the 30 µA limit at typical (CI b04f987). A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 40.4 µA, because the PTAT bias currents grow with temperature.
 
 ## Trim
 
-You trim a part at two temperatures, 125 °C and 27 °C, with six readings of VREF in all. The readings are taken with a 10 pF load and at the supply at which the part will be used, ideally 1.8 V. A part trimmed at one supply moves at most 0.113 % at 27 °C when the supply goes from 1.62 V to 1.98 V (CI, ss_cold_lowrc), so the supply at trim is not critical.
+You trim a part at two temperatures, 125 °C and 27 °C, with six readings of VREF in all. The readings are taken with a 10 pF load and at the supply at which the part will be used, ideally 1.8 V. A part trimmed at one supply moves at most 0.137 % when the supply goes from 1.62 V to 1.98 V at −40 °C, 27 °C or 125 °C (CI b04f987, ss_cold_lowrc at 125 °C), so the supply at trim is not critical.
 
 1. At 125 °C, read VREF at level 32, slope 8 (V_H8) and at level 32, slope 0 (V_H0).
 2. At 27 °C, read VREF at level 32, slope 8 (V_R8) and at level 32, slope 0 (V_R0).
 3. Compute the chord of each slope code, scaled to 0.5 V: C8 = (V_H8 − V_R8) · 0.5 / V_R8 and C0 = (V_H0 − V_R0) · 0.5 / V_R8. The chord per slope step is s = (C8 − C0) / 8.
-4. Set the slope code to k_s = 8 + round((S* − C8) / s), clamped to 0 to 15, where the target chord S* = −0.39476 mV is that of the typical corner's flattest curve.
+4. Set the slope code to k_s = 8 + round((S* − C8) / s), clamped to 0 to 15, where the target chord S* = +0.853 mV is that of the typical corner's flattest curve.
 5. At 27 °C, read VREF at level 32 and slope k_s (V_RS). Set the level code to k_l = 32 + round(500 · (0.5 / V_RS − 1)), clamped to 0 to 63.
 6. Read VREF at k_l and k_s. If the tap ratio predicts that k_l − 1 or k_l + 1 lands closer to 0.5 V, that is V · (500 + k − 32) / (500 + k_l − 32) for the neighbour k, move to it.
 
 Round halves away from zero. `trim/procedure.py` holds the same procedure (`run_trim`), and the sign-off runs it on every simulated part through `benches/trim_bench.py`.
 
-The level code covers −6.4 % to +6.2 % of the untrimmed output. The corners alone need codes from 11 (ss_cold_lowrc) to 54 (ff_hot), and mismatch spreads the untrimmed output with a sigma of about 1.1 % (6 codes), so a part at the slow and cold or the fast and hot edge of the process can run out of level code. In the CI run, 2 of the 36 mismatch samples at the extreme corners clamped (ff_hot sample 9 at 63 and ss_cold_lowrc sample 11 at 0), and both still trimmed to within 0.3 % (0.046 % and 0.142 %). Every one of the 30 samples at tt trimmed to within 0.096 %.
+The level code covers −6.4 % to +6.2 % of the untrimmed output. The four extreme corners need level codes from 4 (ss_cold_lowrc) to 58 (ff_hot_highrc), and mismatch spreads the untrimmed output with a sigma of 0.55 % (about 2.7 codes), so a part at the slow and cold edge with low resistance or at the fast and hot edge with high resistance can run out of level code. The slope codes of the nominal parts are 0 (ff_hot) to 4 (ss_cold), and fast hot parts clamp at 0. In the CI run at commit b04f987, 11 of the 13 ff_hot parts clamped their slope code at 0 and one ss_cold_lowrc part clamped both codes at 0. Every part still trimmed to within 0.13 % (0.099 % over the 30 samples at tt).
 
 ## Behavioural model
 
@@ -166,14 +168,15 @@ A 0.36 V supply step with a 1 µs edge moves VREF by at most 2.0 mV, and VREF is
 
 ## Layout
 
-The core is drawn, 131.7 µm × 568.5 µm (74,882 µm² by the sign-off's figure), with matched groups in common-centroid arrays, dummies at every row end, and a substrate guard ring. It passes DRC in KLayout and Magic and matches its schematic in LVS. The other blocks (beta multiplier, squarer, strings, decoders, filter and buffer) are schematics. Their layout is not drawn yet. `doc/design.md` describes the drawing.
+The core is drawn, about 168 µm × 698 µm (117,420 µm², from its layout run at commit ac0df63), with matched groups in common-centroid arrays, dummies at every row end, and a substrate guard ring. It passes DRC in KLayout and Magic and matches its schematic in LVS. The other blocks (beta multiplier, squarer, strings, decoders, filter and buffer) are schematics. Their layout is not drawn yet. `doc/design.md` describes the drawing.
 
 ![Core layout](kusmo_core_layout.png)
 
 ## Limitations
 
-- The level range does not hold four sigma of mismatch at the extreme corners, so some slow-cold and fast-hot parts clamp their level code (see Trim). The untrimmed output's mismatch sigma is about 1.1 %, against the 0.6 % that the range needs.
-- After a charge kick VREF stays up to 0.26 mV above its idle level and returns with an 88 µs time constant, and under continuous conversion it sits above its idle level by an amount that grows with the conversion rate (see Using VREF with a converter).
-- The output noise from 10 Hz to 1 MHz is 64.5 µV rms at tt, above the 60 µV rms aimed at. The larger devices of the mismatch work are expected to lower it.
-- The trimmed output moves up to 0.138 % over the supply range at 27 °C (ss_cold_lowrc), close to the 0.15 % allowed. The supply change at −40 °C and 125 °C was not read on this version.
+- The untrimmed output at the nominal codes leaves the 0.472 V to 0.531 V window at ss_cold_lowrc (0.5336 V) and ff_hot_highrc (0.4661 V), because the typical part's best slope code is 2, not the nominal 8, and the sheet resistance moves the untrimmed output by 11.8 mV at tt. A part must be trimmed before use.
+- The slope code of fast hot parts clamps at 0 (their best code lies just below it), and a slow cold part with low resistance can clamp its level code at 0. Every simulated part still trims to within 0.13 % at 27 °C and drifts at most 39.4 ppm/°C.
+- The untrimmed output's mismatch sigma is 0.55 % (2.75 mV) at tt, against the 0.5 % aimed at.
+- After a charge kick VREF stays up to 0.25 mV above its idle level and returns with an 88 µs time constant, and under continuous conversion it sits above its idle level by an amount that grows with the conversion rate (see Using VREF with a converter).
+- The output noise from 10 Hz to 1 MHz is 58.7 µV rms at tt, within 1.3 µV of the 60 µV rms allowed.
 - Only the core is drawn. The figures take every other block from its schematic with estimated wire loads.

@@ -14,7 +14,9 @@ These notes give how the design departs from the project's architecture plan, ho
 | Buffer ports | VDD VSS VBP INP INN OUT | VDD VSS VBP INP INN OUT FB FAST | FB is the output of the buffer's feedback network, closed to INN by the top level so that a bench can break the whole loop there, and FAST is its start-up timer's output, which also drives the filter's bypass |
 | Buffer output | a class-AB stage that sources far more than its quiescent current | an NMOS follower on a VSS-referred gate, sensed at low frequency through 8 MΩ and at high frequency through a replica follower | the follower alone recovers a charge kick, and the loop, which no longer sees the kick, cannot wind up |
 | Filter | a series resistor shorted until V_C has settled | kusmo_filt, 0.7 MΩ into 16 pF with a bypass switch on FAST, a leaf of its own | the buffer's timer runs from its own filtered bias, which the start-up kick does not reach |
-| Supply current | about 25 µA | 28.8 µA at typical | larger extractor bias, the I_Q share in I_a and the follower and replica currents of the buffer |
+| Current copies | 4x4 stacks of the 10/2 unit for every I_P copy | every I_P copy, the VBN and VBD diodes with their copies and the follower mirror's units as 4x4 stacks, each level one four-finger device (`nf=4`) | a four-finger device is binned and mismatched exactly as four units in parallel, and sixteen separate units a stack made ngspice read the netlist in 94 s instead of 20 s |
+| Resistor corner | out of the untrimmed output | still 11.8 mV between the resistor corners at tt, the level string centred on the four crossings | balancing the extractor, which takes it out, also takes 21 mV from the output's rise over temperature, and the squarer's divisor returns it only at the cost of the I_Q law and the curvature |
+| Supply current | about 25 µA | 29.2 µA at typical | larger extractor bias, the I_Q share in I_a and the follower and replica currents of the buffer |
 | Least branch | 0.5 µA at ss_cold | also 0.5 µA over −40 °C to 125 °C at every corner | the specification's rule covers the whole range |
 
 The beta multiplier starts from a MIM capacitor that couples the supply ramp into its gates and draws no static current. An operating point can still land in the zero-current state, so every bench that starts from an operating point sets a nodeset on the PTAT bias line, and start-up itself is shown only by the transients of the start-up benches.

@@ -235,3 +235,11 @@ With the former current ratios restored, the core bench still gave a box of 1.48
 ## Power-up overshoot with the larger I_w mirror
 
 With the I_w mirror, its copies and its return as 4x4 stacks of the 40/4 unit, VREF stayed near 0 V for 20 µs after the 10 µs ramp and then overshot to 0.68 V (at 37.6 µs), and it settled only at 48 µs (`signoff sim signoff/kusmo.toml startup --corner tt --schematic`). The mirror's gate node DW carried about 65 pF, which I_w of about 1 µA slews at some 15 mV/µs. The same run with the 2x2 stacks restored settles at 21.4 µs and peaks at 0.501 V, so the mirror keeps its 2x2 stacks and its share of the output's mismatch.
+
+## Slope codes after the stacks
+
+With the stacked beta multiplier I_P rises by 24.5 % from 27 °C to 125 °C instead of 20.6 %, because its single units had added a drain-induced term that fell with temperature. I_Q, which follows I_P², then rises faster, the extractor's I_a with it, and the untrimmed output's rise from 27 °C to 125 °C fell by 8 mV at slope code 0 (sweeps of slope codes 0, 8 and 15 on the schematic at tt). The typical part's best slope code fell from 7 to 2, and ff_hot's below 0. A larger I_P weight in the squarer's divisor returns the rise (16/10 brought the best code back to 7), but it takes the squarer's share of the curvature correction with it, and the box after the best line grew from 0.71 mV to 1.38 mV at 14.2/10. The divisor keeps 12.05/10, and the slope codes stay low (`doc/attempts/codes_inside_corners-4.md`).
+
+## Chord target after the stacks
+
+The trim procedure's chord target S* dated from the circuit before the stacks (−0.395 mV at slope code 7). With it the trim chose slope code 3 at tt on a part whose best code was 2, for 29.8 ppm/°C (`signoff sim signoff/kusmo.toml trim --corner tt` at commit ac0df63). S* is now the chord of the best code at tt (+0.853 mV, code 2), from sweeps of slope codes 0, 8 and 15 interpolated between the codes, because `make characterise` took over ten minutes a code on the stacked netlist, whose operating points often fall back to true gmin stepping. The same trim then gives slope code 2 and 11.2 ppm/°C (commit 6936d8c).

@@ -1,8 +1,34 @@
 # Mismatch shares
 
-Each group's share of the untrimmed output's sigma is measured on one set of mismatch draws by running every draw again with that group's mismatch taken out (`make mismatch`, `benches/mismatch_share.py`). A group's share is the sigma of the change it causes, so the shares add as a root sum of squares only where the groups are independent. VREF is read at nominal codes (level 32, slope 8) at 27 °C, and the chord from 27 °C to 125 °C is read as well, because it sets the slope code.
+Each group's share of the untrimmed output's sigma is measured on one set of mismatch draws by running every draw again with that group's mismatch taken out (`make mismatch`, `benches/mismatch_share.py`). A group's share is the sigma of the change it causes, so the shares add as a root sum of squares only where the groups are independent. VREF is read at nominal codes (level 32, slope 8) at 27 °C, and the chord from 27 °C to 125 °C is read as well, because it sets the slope code. A stack is a subcircuit of its own, so a group names the stack's subcircuit to reach its devices.
 
-The table comes from `signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic -j 3` on the circuit of commit 4569f24, the design with every cascode of the supply work, the cascoded I_w mirror and the 60 µm nulling resistor of the ADA. The first 16 of these draws alone gave 10.9 mV for all devices (the same command with `--samples 16` at commit 71192d3, whose operating point is the same), so sixteen draws were not enough to settle the sigma. The earlier column is 16 draws at commit e870f87, before the squarer's cascoded copies and the supply cascodes.
+## This version
+
+Every copy of I_P, the VBN and VBD diodes with their copies and the follower mirror's units are 4x4 stacks of their unit, each level one four-finger device, and the translinear loop's units have four fingers. The core's I_Q copies and the extractor's a and b devices have four times their former area, and the ADA's tail, sink and FB-side input are 4x4 stacks. The bias blocks gain about 12,700 µm² of gate area (4,500 in the I_P stacks, 2,700 in the VBN stacks, 550 in the VBD stacks, 1,800 in the follower mirror and 3,100 in the loop), and the drawn core grows by 42,300 µm² (117,420 µm² against 75,079 µm²).
+
+The first column is `signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic -j 3` at commit dd13d2a, with the bias stacks and the core as it was before (all 30 draws). The second column is the core's own groups after its larger devices, from the runs described in the next section.
+
+| Group | Devices | Bias stacks, former core, 30 draws (mV) | Larger core, 12 draws (mV) | Chord, bias stacks (mV) |
+|---|---|---|---|---|
+| All devices | | 2.84 (0.57 %) | | 0.41 |
+| Squarer | kusmo_sq and kusmo_rf with their stacks | 1.36 | | 0.25 |
+| Extractor bias (I_b, half I_Q, I_a) | kusmo_vtx stacks | 1.75 | 1.13 | 0.22 |
+| I_w mirror, return and R_K' | kusmo_wip mirror and resistors | 1.50 | 1.10 (4x4, since taken back to 2x2) | 0.12 |
+| Extractor a and b devices | kusmo_vtx | 1.44 | 0.68 | 0.02 |
+| ADA | kusmo_ada | 1.37 | 0.78 | 0.16 |
+| Level string and tree | kusmo_level | 0.63 | | 0.04 |
+| Buffer | kusmo_buf | 0.53 | | 0.06 |
+| Beta multiplier | kusmo_ptat with its stacks | 0.35 | | 0.18 |
+| of which the PMOS stacks | kusmo_ptat_ip | 0.30 | | 0.13 |
+| of which the VBN stacks | kusmo_ptat_vbn | 0.15 | | 0.04 |
+| Slope string and tree | kusmo_slope with its stacks | 0.28 | | 0.08 |
+| Device w and its cascode | kusmo_wip | 0.10 | | 0.00 |
+
+The untrimmed output's sigma of the whole reference, with the core extracted, is the row `mismatch_sigma` of the sign-off (30 samples at tt), given in the README. Before the stacks the same 30 draws gave 6.51 mV (1.30 %), with the squarer at 4.21 mV (the same bench at commit fde55df).
+
+## Earlier shares
+
+The table below comes from `signoff sim benches/mismatch.toml share --corner tt --samples 30 --schematic -j 3` on the circuit of commit 4569f24, before any stack of this version.
 
 | Group | Devices | Sigma at VREF (mV) | Sigma of the chord (mV) | Earlier, at VREF (mV) |
 |---|---|---|---|---|
@@ -22,7 +48,7 @@ The table comes from `signoff sim benches/mismatch.toml share --corner tt --samp
 
 The shares add to 7.2 mV as a root sum of squares, less than the 8.6 mV of all devices together, so the squarer's error is not independent of the rest (its I_Q sets the extractor's and the ADA's bias). Thirty draws give each sigma to about ±13 %. The level codes of the 30-sample trim run at typical (`signoff sim signoff/kusmo.toml trim --corner tt`, core extracted, commit 6aee13d) spread with a sigma of 7.3 codes, or 7.3 mV.
 
-Against the 3 mV (0.6 %) that the level range needs, the squarer alone is twice the budget. Its error comes from the single 10/2 copies of I_P and the output diode's units, which must keep the diode's unit geometry, so that the copy ratios hold over temperature. The three attempts are in `doc/attempts/mismatch_sigma-*.md`, and the row stays open.
+Against the 3 mV (0.6 %) that the level range needed, the squarer alone was twice the budget, because of its single 10/2 copies of I_P and the output diode's single units. The three attempts of that time are in `doc/attempts/mismatch_sigma-*.md`.
 
 ## Core shares after the larger core devices
 
