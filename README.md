@@ -62,6 +62,12 @@ The project's own rows, judged at the corners that each names:
 | ADA phase margin over 12 mismatch samples at ss_cold_lowrc (°) | at least 50 | 70.7 (least of 12) |
 | Every code pin open, output change (%) and supply current change (µA) | at most 0.1 and 1 | < 1e-4 and < 2e-4 |
 | Output noise at tt, .noise estimate, 0.1 Hz to 10 Hz and 10 Hz to 1 MHz (µV rms) | at most 20 and 60 | 17.4 and 58.7 |
+| Least branch current over −40 °C to 125 °C, at every corner (µA) | at least 0.5 | 0.581, 0.505, 0.693, 0.708, 0.497 (open) |
+| Curvature box of VREF at nominal codes, tt (mV) | at most 1.0 | 0.677 |
+| Drain-source voltage of device w at ff_hot (V) | at least 0.15 | 0.270 |
+| I_Q against I_P², largest deviation, tt (%) | at most 5 | 0.70 |
+| Buffer offset sigma over 30 samples at tt (mV) | at most 0.75 | 0.627 |
+| Supply step 1.62 V to 1.98 V and back with 1 µs edges, peak (mV) | at most 25 | 2.16 (ff_hot) |
 
 Two circuit faults are planted in copies of the project by the sign-off and must be caught. `tests/faults/no_startup.patch` ties off the start-up kick and is caught by the start-up row. `tests/faults/slope_msb_inverted.patch` exchanges the gates of the slope tree's last stage, so every slope code acts with its top bit inverted, and the model bench catches it because the model, fitted from the blocks, no longer agrees with the transistors. `signoff/kusmo_core.toml` holds the drawn core's DRC, LVS and TC with the core extracted, with one planted layout fault that LVS must catch.
 
@@ -70,6 +76,7 @@ Two circuit faults are planted in copies of the project by the sign-off and must
 - The untrimmed output after power-up leaves its window at ss_cold_lowrc (0.5336 V at −40 °C) and ff_hot_highrc (0.4661 V at 125 °C). The stacked bias copies made I_P rise faster with temperature, so the typical part's best slope code fell from 7 to 2, and at the nominal slope code 8 the untrimmed output now carries a larger drift. The resistor corner adds 11.8 mV at tt.
 - The mismatch sigma is 2.75 mV, against 2.5 mV.
 - ff_hot clamps its slope code at 0, and one ss_cold_lowrc sample clamps both codes. Every part still trims to within 0.13 %.
+- At ff_hot_highrc, a new corner, the least branch current over −40 °C to 125 °C is 0.497 µA (the extractor's half-I_Q branch at −40 °C), against 0.5 µA.
 
 The core bench runs on the schematic and on the extracted core (`make core-views`). At commit ac0df63, whose core is this one, both views gave the same figures: w's drain-source voltage 0.181 V, the curvature box at the nominal codes 0.676 mV and the least branch current over temperature 0.581 µA at tt.
 
