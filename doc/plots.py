@@ -16,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowrc")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowrc", "ff_hot_highrc")
 KICK_CORNERS = ("tt", "ss_cold")
 SUPPLY_ENDS = ("1.62", "1.98")
 TARGET_V = 0.5

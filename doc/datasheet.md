@@ -124,7 +124,7 @@ You need a reservoir capacitor on VREF when a bit trial must settle faster than 
 
 ## Curves
 
-The curves are drawn by `doc/plots.py` (`make plots`) from the CI run.
+The curves are drawn by `doc/plots.py` (`make plots`) from the clean-clone CI run at commit b04f987, at all five corners.
 
 TC after trim at every corner, nominal part:
 
