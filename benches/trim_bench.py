@@ -224,7 +224,8 @@ def main():
 
         # The drift rows are judged on the nominal part. A mismatch sample
         # sweeps only when asked, because the sweep is most of a run's time.
-        if not os.environ.get("SIGNOFF_SEED") or args.sweep_samples:
+        whole = not os.environ.get("SIGNOFF_SEED") or args.sweep_samples
+        if whole:
             print("sweeping the trimmed part over temperature", file=sys.stderr)
             temps, volts = part.sweep(level, slope)
             print(f"tc_ppm = {procedure.box_tc_ppm(temps, volts):.3f}")
@@ -235,7 +236,7 @@ def main():
         print(f"supply_dv_pct = {abs(high - low) / procedure.TARGET_V * 100:.4f}")
 
         # and at both temperature ends, on the nominal part only as for the sweep
-        if not os.environ.get("SIGNOFF_SEED") or args.sweep_samples:
+        if whole:
             for name, temp in SUPPLY_TEMPS.items():
                 low = part.at_supply(level, slope, SUPPLY_LOW, temp)
                 high = part.at_supply(level, slope, SUPPLY_HIGH, temp)
