@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR8
      - An open code pin floats near mid-rail, draws crowbar current and mixes taps.
      - Bad input
-     - Every code pin has a long-channel pull toward its nominal code (0.1 µA to 0.3 µA when driven against it).
+     - Every code pin has a long-channel pull toward its nominal code (a few tenths of a microampere when driven against it).
      - Own rows ``open_pins_level`` and ``open_pins_current`` (openpins bench, every corner).
    * - DR9
      - Counting 0.2 % steps from a +4.9 % error gives −0.345 %.

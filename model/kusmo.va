@@ -9,8 +9,8 @@ module kusmo(VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP
     electrical VDD, VSS, VREF, LVL5, LVL4, LVL3, LVL2, LVL1, LVL0, SLP3, SLP2, SLP1, SLP0;
 
     // Every temperature polynomial is in x = (T - t_ref) / 100 K. The defaults
-    // are the typical corner's fit by benches/model_bench.py (its kusmo_fit.mod),
-    // from the run of the model bench at tt named in the datasheet.
+    // are the typical fit of an earlier version and do not describe this circuit.
+    // Take a card from the model testbench at your corner.
     parameter real t_ref = 27.0;
 
     // core output V_C at the nominal slope code

@@ -27,7 +27,7 @@ A beta multiplier sets a PTAT current I_P. A threshold extractor of nfet_01v8_lv
 | LVL5 to LVL0 | input | level code, offset binary, 32 nominal, 0.2 % of the tap ratio a step (−6.4 % to +6.2 %) |
 | SLP3 to SLP0 | input | slope code, 0 to 15, 8 nominal |
 
-The codes are static CMOS levels. Each code pin has a long-channel pull toward its nominal code (LVL5 and SLP3 up, the others down), so an open pin reads the nominal code. A pull draws 0.1 µA to 0.3 µA only while its pin is driven against it. You trim each part from readings of VREF at 27 °C and 125 °C with the procedure in `trim/procedure.py`, which the datasheet gives step by step.
+The codes are static CMOS levels. Each code pin has a long-channel pull toward its nominal code (LVL5 and SLP3 up, the others down), so an open pin reads the nominal code. A pull draws a few tenths of a microampere while its pin is driven against it. A pull-down draws this current from the pin's driver, so it is not part of the supply current. You trim each part from readings of VREF at 27 °C and 125 °C with the procedure in `trim/procedure.py`, which the datasheet gives step by step.
 
 ## Results
 

@@ -14,7 +14,7 @@ The output is set by a threshold-voltage extractor and a weak-inversion device, 
 | LVL5 to LVL0 | input | level code, 0 to 63, 32 nominal, 0.2 % of the tap ratio a step |
 | SLP3 to SLP0 | input | slope code, 0 to 15, 8 nominal |
 
-The code pins take static CMOS levels from VSS to VDD. Each pin has a weak long-channel pull toward the nominal code (LVL5 and SLP3 up, the others down), so an open pin reads the nominal code and a part with every code pin open behaves as one driven to level 32 and slope 8. A pull draws 0.1 µA to 0.3 µA only while its pin is driven against it. Drive the pins from fuses or a register that holds them for as long as the reference runs.
+The code pins take static CMOS levels from VSS to VDD. Each pin has a weak long-channel pull toward the nominal code (LVL5 and SLP3 up, the others down), so an open pin reads the nominal code and a part with every code pin open behaves as one driven to level 32 and slope 8. A pull draws a few tenths of a microampere while its pin is driven against it. A pull-down draws this current from the pin's driver, so it is not part of the supply current. Drive the pins from fuses or a register that holds them for as long as the reference runs.
 
 ## Operating conditions
 
@@ -53,10 +53,10 @@ The table below was last filled from the clean-clone run at commit 931758d, befo
 | Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.3 | 20.2 | µs | CI, extracted |
 | Supply current | settled after power-up | 23.3 | 29.2 | 40.4 | µA | CI b04f987, extracted |
 | Start-up, within 1 % | after a 10 µs ramp ends | 16.0 | 23.1 | 30.7 | µs | CI, extracted |
-| Start-up, within 1 % | after a 1 µs ramp ends | 19.1 | 29.7 | 29.7 | µs | CI, extracted |
+| Start-up, within 1 % | after a 1 µs ramp ends | | | | µs | withdrawn, see below |
 | Highest VREF at power-up | 10 µs ramp | 0.474 | 0.497 | 0.522 | V | CI, extracted |
 | Highest VREF at power-up | 1 µs ramp | 0.474 | 0.497 | 0.530 | V | CI, extracted |
-| Charge kick, dip | discharged 10 pF through 100 Ω, 10 pF load | 167.9 | 182.0 | 186.0 | mV | CI, extracted |
+| Charge kick, dip | discharged 10 pF through 100 Ω and the testbench's transmission gate (nfet w = 5 µm, pfet w = 10 µm, l = 0.15 µm, 2 ns edges), codes 32 and 8, 10 pF load | 167.9 | 182.0 | 186.0 | mV | CI, extracted |
 | Charge kick, within 0.1 % | of the level before the kick, after the switch closes | 0.83 | 1.13 | 1.49 | µs | CI b04f987, extracted |
 | Charge kick, within 122 µV | of VREF 10 µs after the switch closes | 1.19 | 1.59 | 1.67 | µs | CI, extracted |
 | Charge kick, shift | VREF 10 µs after the switch closes, against the level before | 0.14 | 0.19 | 0.26 | mV | CI, extracted |
@@ -66,11 +66,12 @@ The table below was last filled from the clean-clone run at commit 931758d, befo
 | Buffer offset, mismatch | 30 samples at tt | | 0.548 (sigma) | | mV | CI, extracted |
 | Output noise | 0.1 Hz to 10 Hz, .noise estimate, tt | | 17.4 | | µV rms | CI b04f987, extracted |
 | Output noise | 10 Hz to 1 MHz, .noise estimate, tt | | 58.7 | | µV rms | CI b04f987, extracted |
-| Output noise density | 1 kHz, .noise estimate, tt | | 583 | | nV/√Hz | CI, extracted |
 | Output change, every code pin open | against the nominal codes driven | | | 1.9e-4 | % | CI, extracted |
 | Model against transistors | −40 °C to 125 °C, five code pairs | 0.133 | 0.193 | 0.403 | mV | CI b04f987, extracted |
 
 Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
+
+The figures of start-up after a 1 µs ramp are withdrawn. Those of the run at commit 931758d, which filled the row, were taken before the stacked current copies and do not describe this circuit, and those of the CI run at commit b04f987 were not recorded. At ss_cold, start-up after a 1 µs ramp takes longer than the 10 µs row's figure. The sign-off's row for it, at most 50 µs after a 1 µs ramp ends at ss_cold and ff_hot, held in the CI run at commit b04f987.
 
 The supply current is that of the whole reference at the corner's supply after power-up. It keeps 0.8 µA (2.8 %) of the 30 µA limit at typical (CI b04f987). A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 40.4 µA, because the PTAT bias currents grow with temperature.
 
@@ -105,18 +106,13 @@ pre_osdi build/model/kusmo.osdi
 nref vdd 0 vref lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 kusmo_tt
 ```
 
-The parameters' defaults in `model/kusmo.va` are the fit at the typical corner from the CI run. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower, swept again with its input 50 mV lower for the gain term. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
+The parameters' defaults in `model/kusmo.va` are the typical fit of an earlier version and do not describe this circuit. Take a card from the model testbench at your corner. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower, swept again with its input 50 mV lower for the gain term. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
 
-| Corner | tt | ss_cold | ff_hot | ss_cold_lowrc |
-|---|---|---|---|---|
-| Largest \|model − transistors\| (mV) | 0.193 | 0.106 | 0.326 | 0.232 |
-| Where (level, slope, temperature) | 63, 0, 125 °C | 63, 0, 125 °C | 63, 0, 125 °C | 63, 0, 125 °C |
-
-The figures come from the CI run, with the core extracted. The bench took about 5 minutes a corner, most of it in the transistor reference. The model holds no output resistance, so it gives VREF with no load. The charge kick and the load regulation are in the transistor netlist only.
+The largest \|model − transistors\| at each corner is the electrical table's row "Model against transistors", 0.133 mV to 0.403 mV over the five corners in the CI run at commit b04f987, core extracted. The README gives each corner's figure. The model holds no output resistance, so it gives VREF with no load. The charge kick and the load regulation are in the transistor netlist only.
 
 ## Using VREF with a converter
 
-A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 168 mV to 186 mV within a few nanoseconds, whatever the buffer does. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 0.86 µs to 1.19 µs at the four corners (CI), and in 1.14 µs to 1.55 µs at the three crossings of `make crossings` (the converter benches alone, `signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step --corner ff_hot_low,ff_hot_highrc,ss_hot_low` at commit d5263f5, whose circuit is that of the CI run), where every converter row of the sign-off holds as well. A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for loads from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
+A SAR converter draws charge from VREF at every bit trial. The worst single draw is its whole capacitor array recharged from 0 V. With a 10 pF array on the 10 pF that VREF always carries, that is 5 pC, and charge sharing drops VREF by 168 mV to 186 mV within a few nanoseconds with the testbench's transmission gate. A faster or stronger switch gives a deeper dip. The buffer's NMOS follower then turns on about a hundredfold and brings VREF back within 0.1 % of its level before the kick in 0.86 µs to 1.19 µs at the four corners (CI), and in 1.14 µs to 1.55 µs at the three crossings of `make crossings` (the converter benches alone, `signoff sim benches/crossings.toml startup startup_fast psrr buf_pm buf_load kick supply_step --corner ff_hot_low,ff_hot_highrc,ss_hot_low` at commit d5263f5, whose circuit is that of the CI run), where every converter row of the sign-off holds as well. A bit trial that moves less charge recovers sooner. The buffer's phase margin stays above 95° for loads from 1 pF to 20 pF, because its loop takes its fast feedback from a replica of the output follower and not from VREF.
 
 The loop senses VREF itself through an 88 µs network, so each kick leaves VREF a little above its level before the kick, by the dip's area over 88 µs. That shift is 0.14 mV to 0.26 mV after a 10 pF kick, and it decays with the same time constant. VREF is within 122 µV of its value 10 µs after the kick in 1.19 µs to 1.67 µs, and within 122 µV of its level before the kick only once the shift has decayed. Under continuous conversion the loop holds the average of VREF, so VREF between kicks settles above its idle level by about the dip's area times the conversion rate. The shift grows with the rate and the charge a conversion draws, and it is constant at a constant rate, so a converter that calibrates its reference at its own conversion rate does not see it. No kick train was simulated in the sign-off.
 
