@@ -53,7 +53,7 @@ The table below was last filled from the clean-clone run at commit 931758d, befo
 | Supply step response, within 0.1 % | after either edge ends | 6.2 | 13.3 | 20.2 | µs | CI, extracted |
 | Supply current | settled after power-up | 23.3 | 29.2 | 40.4 | µA | CI b04f987, extracted |
 | Start-up, within 1 % | after a 10 µs ramp ends | 16.0 | 23.1 | 30.7 | µs | CI, extracted |
-| Start-up, within 1 % | after a 1 µs ramp ends | | | | µs | withdrawn, see below |
+| Start-up, within 1 % | after a 1 µs ramp ends | | | | µs | see below |
 | Highest VREF at power-up | 10 µs ramp | 0.474 | 0.497 | 0.522 | V | CI, extracted |
 | Highest VREF at power-up | 1 µs ramp | 0.474 | 0.497 | 0.530 | V | CI, extracted |
 | Charge kick, dip | discharged 10 pF through 100 Ω and the testbench's transmission gate (nfet w = 5 µm, pfet w = 10 µm, l = 0.15 µm, 2 ns edges), codes 32 and 8, 10 pF load | 167.9 | 182.0 | 186.0 | mV | CI, extracted |
@@ -71,7 +71,7 @@ The table below was last filled from the clean-clone run at commit 931758d, befo
 
 Typ is the tt corner unless the column says otherwise. The mismatch rows are schematic blocks with the extracted core, like every other CI figure.
 
-The figures of start-up after a 1 µs ramp are withdrawn. Those of the run at commit 931758d, which filled the row, were taken before the stacked current copies and do not describe this circuit, and those of the CI run at commit b04f987 were not recorded. At ss_cold, start-up after a 1 µs ramp takes longer than the 10 µs row's figure. The sign-off's row for it, at most 50 µs after a 1 µs ramp ends at ss_cold and ff_hot, held in the CI run at commit b04f987.
+No figure is given on this version for start-up after a 1 µs ramp. At ss_cold it takes longer than the 10 µs row's figure. The sign-off's row for it, at most 50 µs after a 1 µs ramp ends at ss_cold and ff_hot, held in the CI run at commit b04f987.
 
 The supply current is that of the whole reference at the corner's supply after power-up. It keeps 0.8 µA (2.8 %) of the 30 µA limit at typical (CI b04f987). A part's supply current follows its own I_P, whose mismatch was not simulated for this row. At ff_hot it rises to 40.4 µA, because the PTAT bias currents grow with temperature.
 
@@ -108,7 +108,7 @@ nref vdd 0 vref lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 kusmo_tt
 
 The parameters' defaults in `model/kusmo.va` are the typical fit of an earlier version and do not describe this circuit. Take a card from the model testbench at your corner. The model testbench, `benches/model_bench.py`, fits the parameters at any corner from simulations of the blocks alone: the core with its bias blocks and both strings at their nominal codes, the slope string with V_C held by a source (and swept again with V_C 50 mV lower for the output conductance), the level string at codes 0, 32 and 63, and the buffer as a follower, swept again with its input 50 mV lower for the gain term. It writes the fitted card to `kusmo_fit.mod` in its run folder. It then compares the model with the whole reference as transistors, core extracted, at five code pairs (32 and 8, and each corner of both ranges) every 15 °C from −40 °C to 125 °C.
 
-The largest \|model − transistors\| at each corner is the electrical table's row "Model against transistors", 0.133 mV to 0.403 mV over the five corners in the CI run at commit b04f987, core extracted. The README gives each corner's figure. The model holds no output resistance, so it gives VREF with no load. The charge kick and the load regulation are in the transistor netlist only.
+The largest \|model − transistors\| is the electrical table's row "Model against transistors", and the README gives it at each corner. The model holds no output resistance, so it gives VREF with no load. The charge kick and the load regulation are in the transistor netlist only.
 
 ## Using VREF with a converter
 
