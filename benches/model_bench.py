@@ -15,8 +15,8 @@ import trim_bench  # noqa: E402
 from model import fit  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "kusmo.osdi")
-# Blocks are swept every 5 C. The reference is read every 15 C from 20 C
-# outward, because each of its points restarts from gmin stepping.
+# Blocks are swept every 5 C. The reference, the slowest part, is read every
+# 15 C from 20 C outward, where its first operating point converges soonest.
 SWEEP = "dc temp -40 125 5"
 SLOPE_STEPS = 15
 LEVEL_CODES = (0, 32, 63)

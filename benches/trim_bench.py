@@ -140,10 +140,9 @@ class Part:
             self.drive(level, slope, self.vdd)
 
     def read(self, level, slope, temp):
-        # Every point of a temperature sweep here restarts from gmin stepping
-        # (the kit's devices defeat ngspice's continuation), so a lone point
-        # at the reading's temperature costs a third of a sweep to it and
-        # lands on the same solution. A repeated reading is taken once.
+        # The first point of every dc command starts from gmin stepping, so a
+        # lone point at the reading's temperature costs less than a sweep to it
+        # and lands on the same solution. A repeated reading is taken once.
         key = (level, slope, temp, self.vdd)
         if key not in self.taken:
             self.set_codes(level, slope)

@@ -243,3 +243,7 @@ With the stacked beta multiplier I_P rises by 24.5 % from 27 °C to 125 °C inst
 ## Chord target after the stacks
 
 The trim procedure's chord target S* dated from the circuit before the stacks (−0.395 mV at slope code 7). With it the trim chose slope code 3 at tt on a part whose best code was 2, for 29.8 ppm/°C (`signoff sim signoff/kusmo.toml trim --corner tt` at commit ac0df63). S* is now the chord of the best code at tt (+0.853 mV, code 2), from sweeps of slope codes 0, 8 and 15 interpolated between the codes, because `make characterise` took over ten minutes a code on the stacked netlist, whose operating points often fall back to true gmin stepping. The same trim then gives slope code 2 and 11.2 ppm/°C (commit 6936d8c).
+
+## Sweeps restarted from gmin stepping in ngspice's HSPICE mode
+
+The sign-off's ngspice start-up file sets HSPICE mode for the kit (`set ngbehavior=hsa`), and in that mode almost every point of a DC sweep of the reference restarted from gmin stepping, whatever the step: the model bench's core deck (bias blocks, extracted core and both strings, 34 points from −40 °C to 125 °C at tt) started gmin stepping 34 times, and a supply sweep in 2 mV steps 11 times in 11 points. This, not the circuit alone, is why the whole sign-off ran for over two hours on 8 cores in the clean-clone run at commit bb88e25, with the model bench timing out at every corner. With no mode set, the same core deck falls back only 3 times in 34 points and takes 78 s alone, but ngspice then keeps every model bin of the kit and bins a multi-finger device by its whole width, and it took 63 s instead of 5 s to read a trim sample's netlist. Spectre mode (`spea`) bins by the width of one finger and drops the unused bins as HSPICE mode does, loads in 5 s, and continues sweeps as well as no mode: the core deck took 72 s with 3 fallbacks. HSPICE and Spectre mode give the same answers, 0.81267147981 V on V_C at 125 °C with reltol = 1e-7, and 0.4694584017 V and 0.4694584016 V at mismatch sample 1 of tt. Every simulation now sets `set ngbehavior=spea` through the configurations' `[spice] init`. At tt, alone on an 8-core machine, the model bench took 10.9 minutes instead of 19.7, the core bench 2.9 minutes, and the trim bench's nominal run 7.6 minutes, and the curvature box, the model error and the TC after trim came out at 0.6772 mV, 0.1929 mV and 11.190 ppm/°C against 0.6766 mV, 0.1933 mV and 11.184 ppm/°C in HSPICE mode at commit bb88e25 (commit 2d20098). The first point of every `dc` command still starts from gmin stepping in any mode, so a mismatch sample's readings remain lone points of about 15 s to 40 s each.
