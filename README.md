@@ -102,7 +102,7 @@ You need ngspice, OpenVAF, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 wit
 | `make core-views` | runs the core bench at tt on the schematic and on the extracted core |
 | `make core-replica` | types out the core bench's replica of the core's leaves from the schematic |
 
-CI runs `.ci/run`, which installs what it needs and runs `make test`. In the clean-clone run at commit 2d20098 on 8 cores the whole run took 95 minutes, of which the sign-off of kusmo took 87 (65 for the rows, 23 for the two planted faults) and that of kusmo_core 8, still far over the 30 minutes aimed at; on a 2-core machine it would take well over 120 minutes. Every simulation runs in ngspice's Spectre mode, where the points of a sweep follow on from each other (`doc/failures.md`); in HSPICE mode, which the sign-off sets for the kit, the same run at commit bb88e25 took 162 minutes and the model bench timed out at every corner. The rows' runs added up to about 507 minutes of one core, and 292 of them were the trim bench's 83 runs: each of its 78 mismatch samples takes about 3 minutes, because each of its 8 readings is an operating point that starts from gmin stepping. The model bench takes about 13 minutes a corner and runs again at every corner for the planted slope fault.
+CI runs `.ci/run`, which installs what it needs and runs `make test`. In the clean-clone run at commit 2d20098 on 8 cores the whole run took 95 minutes, of which the sign-off of kusmo took 88 (65 for the rows, 23 for the two planted faults) and that of kusmo_core 8, still far over the 30 minutes aimed at; on a 2-core machine it would take well over 120 minutes. Every simulation runs in ngspice's Spectre mode, where the points of a sweep follow on from each other (`doc/failures.md`); in HSPICE mode, which the sign-off sets for the kit, the same run at commit bb88e25 took 162 minutes and the model bench timed out at every corner. The rows' runs added up to about 507 minutes of one core, and 292 of them were the trim bench's 83 runs: each of its 78 mismatch samples takes about 3 minutes, because each of its 8 readings is an operating point that starts from gmin stepping. The model bench takes about 13 minutes a corner and runs again at every corner for the planted slope fault.
 
 ## Files
 
