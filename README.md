@@ -31,7 +31,7 @@ The codes are static CMOS levels. Each code pin has a long-channel pull toward i
 
 ## Results
 
-The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit b04f987, with the core extracted from its layout and every other block as its schematic. Later commits change only documents and `signoff/pending`. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The corners are tt, ss_cold, ff_hot, ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C) and ff_hot_highrc (fast transistors with high resistance and capacitance, 1.98 V, 125 °C). The datasheet, `doc/datasheet.md`, gives the trim procedure, the model, the curves and a section on using VREF with a converter.
+The figures below come from the `signoff run signoff/kusmo.toml` of one clean-clone run of `.ci/run` at commit b04f987, with the core extracted from its layout and every other block as its schematic. Later commits change documents and `signoff/pending`, and commit 2d20098 sets ngspice's mode (`doc/failures.md`). In the clean-clone run at 2d20098 every figure of the sign-off's `values.csv` equals that of the clean-clone run at commit bb88e25 (the same circuit, in HSPICE mode) to the digits given here, and the model row, which had no value at bb88e25, reads 0.1929, 0.1325, 0.4031, 0.2828 and 0.1986 mV. The sign-off's table labels every row "met on the schematic", because the other blocks are schematics. The corners are tt, ss_cold, ff_hot, ss_cold_lowrc (slow transistors with low resistance and capacitance, 1.62 V, −40 °C) and ff_hot_highrc (fast transistors with high resistance and capacitance, 1.98 V, 125 °C). The datasheet, `doc/datasheet.md`, gives the trim procedure, the model, the curves and a section on using VREF with a converter.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
